@@ -1,0 +1,87 @@
+# baytap build, simulation and checks
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+ROOT := $(CURDIR)
+BUILD := build
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := inbuf tapdac shunit ota cmfb trimdac comparator phasegen bias
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+COSIM := $(BUILD)/cal_cosim.so
+
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+PASSIVE_tt := typ
+PASSIVE_ss := wcs
+PASSIVE_ff := bcs
+C0 ?= 15
+C1 ?= -8
+C2 ?= 4
+C3 ?= -2
+
+.PHONY: all cells cosim sim cal check test signoff clean
+
+all: cells cosim
+
+cells: $(NETLISTS)
+
+# netlist one leaf cell
+# xschem comments out the top cell's .subckt, its continuation lines and .ends, so they are restored here.
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > $(@D)/$*.xschem.log 2>&1
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /{:a;n;s/^\*+/+/;ta}' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# build the co-simulation library once
+cosim: $(COSIM)
+
+$(COSIM): rtl/cal_cosim.v rtl/cal_sar.sv
+	@mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && rm -rf cal_cosim_obj_dir && ngspice vlnggen $(ROOT)/rtl/cal_cosim.v $(ROOT)/rtl/cal_sar.sv > vlnggen.log 2>&1
+	cp $(BUILD)/cosim/cal_cosim.so $@
+
+# run one deck outside signoff at CORNER, TEMP and VDD
+# The deck keeps its title; models, temperature and supply go in under it.
+define run_deck
+	@mkdir -p $(BUILD)/$(1)
+	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \
+	  echo "set num_threads=1"; \
+	  echo "setcs sourcepath = ( \$$sourcepath $(ROOT)/tb $(ROOT)/spice )"; } > $(BUILD)/$(1)/.spiceinit
+	{ head -n 1 $(2); \
+	  for section in MOSlv:mos_$(CORNER) MOShv:mos_$(CORNER) CAP:cap_$(PASSIVE_$(CORNER)) RES:res_$(PASSIVE_$(CORNER)); do \
+	    echo ".lib $(MODELS)/corner$${section%%:*}.lib $${section#*:}"; done; \
+	  echo ".temp $(TEMP)"; echo ".param vdd=$(VDD)"; \
+	  echo ".option seed=1 method=gear reltol=1e-4"; \
+	  for cell in $(NETLISTS); do echo ".include $(ROOT)/$$cell"; done; \
+	  tail -n +2 $(2) | sed 's|\$$ROOT|$(ROOT)|g'; \
+	  echo "$(3)"; } > $(BUILD)/$(1)/run.sp
+	cd $(BUILD)/$(1) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@! grep -E "^(Error|ERROR)|Timestep too small|simulation\(s\) aborted" $(BUILD)/$(1)/run.log
+endef
+
+# whole equalizer, one code on each tap, impulse response
+sim: cells
+	$(call run_deck,sim,tb/sim.sp,.param c0=$(C0) c1=$(C1) c2=$(C2) c3=$(C3))
+	@echo "impulse response at $(CORNER), $(TEMP) C, $(VDD) V, codes $(C0) $(C1) $(C2) $(C3):"
+	@grep -E "^tap[0-3] " $(BUILD)/sim/run.log
+
+# wake-up with the calibration logic
+cal: cells cosim
+	$(call run_deck,cal,tb/wake.sp,)
+	@grep -E "^(ready_ns|trima|trimb|done|before_dbc)" $(BUILD)/cal/run.log
+
+# tests, then every configuration in signoff/
+check: all
+	python3 -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

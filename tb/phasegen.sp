@@ -1,0 +1,168 @@
+phase generator timing, edge order and power-down current
+
+* supplies
+vdd vdd 0 {vdd}
+vpg vdd vddpg 0
+vbit bit 0 0.35
+vtop topsrc 0 0.2
+
+* clock, ping-pong and pointer from the bench, 50 ps edges through 1 kOhm
+* EN falls at 40 ns with the clock still running.
+vclk clksrc 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
+vpp ppsrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vptr0 ptr0src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 25n)
+vptr1 ptr1src 0 pulse(0 {vdd} 7n 50p 50p 4.95n 25n)
+vptr2 ptr2src 0 pulse(0 {vdd} 12n 50p 50p 4.95n 25n)
+vptr3 ptr3src 0 pulse(0 {vdd} 17n 50p 50p 4.95n 25n)
+vptr4 ptr4src 0 pulse(0 {vdd} 22n 50p 50p 4.95n 25n)
+ven ensrc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vcal calsrc 0 {vdd}
+rclk clksrc clk 1k
+rpp ppsrc pp 1k
+rptr0 ptr0src ptr0 1k
+rptr1 ptr1src ptr1 1k
+rptr2 ptr2src ptr2 1k
+rptr3 ptr3src ptr3 1k
+rptr4 ptr4src ptr4 1k
+ren ensrc en 1k
+rcal calsrc cal 1k
+
+* device under test
+xpg clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en cal acq0 acq1 acq2 acq3 acq4 acqb0 acqb1 acqb2 acqb3 acqb4
++ top0 top1 top2 top3 top4 rd0 rd1 rd2 rd3 rd4 ampa rsta ampb rstb lclk ppl strobe vddpg 0 phasegen
+
+* switch gates and wiring of four shunits per line
+.subckt ptrload acq acqb top rd bit topsrc vdd
+xna bit acq bit 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xpa bit acqb bit vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xnt topsrc top topsrc 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xnr topsrc rd topsrc 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xwa acq 0 cparasitic c=40f
+xwb acqb 0 cparasitic c=40f
+xwt top 0 cparasitic c=20f
+xwr rd 0 cparasitic c=40f
+.ends
+xl0 acq0 acqb0 top0 rd0 bit topsrc vdd ptrload
+xl1 acq1 acqb1 top1 rd1 bit topsrc vdd ptrload
+xl2 acq2 acqb2 top2 rd2 bit topsrc vdd ptrload
+xl3 acq3 acqb3 top3 rd3 bit topsrc vdd ptrload
+xl4 acq4 acqb4 top4 rd4 bit topsrc vdd ptrload
+
+* OTA phase switches, logic inputs and the comparator clock
+.subckt phaseload ph topsrc
+xn topsrc ph topsrc 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xw ph 0 cparasitic c=30f
+.ends
+xla ampa topsrc phaseload
+xlb rsta topsrc phaseload
+xlc ampb topsrc phaseload
+xld rstb topsrc phaseload
+xwl lclk 0 cparasitic c=5f
+xwp ppl 0 cparasitic c=5f
+xsn strobe strobe 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsp strobe strobe vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xws strobe 0 cparasitic c=20f
+
+.tran 20p 70n
+
+.control
+run
+let half = 0.5*vecmax(v(ptr0))
+let failed = 0
+let fall_min = 1
+let fall_max = 0
+let lead_min = 1
+let lead_max = 0
+let gap_min = 1
+let gap_max = 0
+let skew_max = 0
+
+* edges 1 to 5 end slot n-1 and start slot n
+foreach n 1 2 3 4 5
+  let te = -1
+  let edge = $n + 1
+  set edge = "$&edge"
+  meas tran te when v(clk)=half rise=$edge
+  let ko = ($n - 1) % 5
+  let kn = $n % 5
+  set ko = "$&ko"
+  set kn = "$&kn"
+  let t1 = -1
+  let t2 = -1
+  let t3 = -1
+  let t4 = -1
+  let t5 = -1
+  let r1 = -1
+  let r2 = -1
+  let r3 = -1
+  let r4 = -1
+  let r5 = -1
+  meas tran t1 when v(top$ko)=half fall=1 from=te to=te+2n
+  meas tran t2 when v(acq$ko)=half fall=1 from=te to=te+2n
+  meas tran t3 when v(acqb$ko)=half rise=1 from=te to=te+2n
+  meas tran t4 when v(rd$ko)=half fall=1 from=te to=te+2n
+  meas tran r1 when v(top$kn)=half rise=1 from=te to=te+2n
+  meas tran r2 when v(acq$kn)=half rise=1 from=te to=te+2n
+  meas tran r3 when v(acqb$kn)=half fall=1 from=te to=te+2n
+  meas tran r4 when v(rd$kn)=half rise=1 from=te to=te+2n
+  if $n % 2 = 0
+    meas tran t5 when v(ampb)=half fall=1 from=te to=te+2n
+    meas tran r5 when v(ampa)=half rise=1 from=te to=te+2n
+  else
+    meas tran t5 when v(ampa)=half fall=1 from=te to=te+2n
+    meas tran r5 when v(ampb)=half rise=1 from=te to=te+2n
+  end
+  if te < 0 or t1 < te or t2 < te or t3 < te or t4 < te or t5 < te or r1 < te or r2 < te or r3 < te or r4 < te or r5 < te
+    let failed = 1
+  end
+  let last_fall = max(max(t2, t4), t5)
+  let first_fall = min(min(t1, t2), min(t4, t5))
+  let first_rise = min(min(min(r1, r2), r4), r5)
+  let fall_min = min(fall_min, first_fall - te)
+  let fall_max = max(fall_max, last_fall - te)
+  let lead_min = min(lead_min, t2 - t1)
+  let lead_max = max(lead_max, t2 - t1)
+  let gap_min = min(gap_min, first_rise - last_fall)
+  let gap_max = max(gap_max, first_rise - last_fall)
+  let skew_max = max(skew_max, max(abs(t3 - t2), abs(r3 - r2)))
+end
+
+* strobe delay and supply current, running and in power-down
+let tc = -1
+let ts = -1
+meas tran tc when v(clk)=half rise=2
+meas tran ts when v(strobe)=half rise=2
+let irun = -1
+let ioff = -1
+meas tran irun avg i(vpg) from=7n to=32n
+meas tran ioff avg i(vpg) from=45n to=70n
+if tc < 0 or ts < tc or irun < 0
+  let failed = 1
+end
+
+if failed = 0
+  let fall_min_ps = 1e12*fall_min
+  let fall_max_ps = 1e12*fall_max
+  let top_lead_min_ps = 1e12*lead_min
+  let top_lead_max_ps = 1e12*lead_max
+  let gap_min_ps = 1e12*gap_min
+  let gap_max_ps = 1e12*gap_max
+  let acqb_skew_ps = 1e12*skew_max
+  let strobe_ps = 1e12*(ts - tc)
+  let run_ua = 1e6*irun
+  let off_ua = 1e6*ioff
+  echo "fall_min_ps = $&fall_min_ps"
+  echo "fall_max_ps = $&fall_max_ps"
+  echo "top_lead_min_ps = $&top_lead_min_ps"
+  echo "top_lead_max_ps = $&top_lead_max_ps"
+  echo "gap_min_ps = $&gap_min_ps"
+  echo "gap_max_ps = $&gap_max_ps"
+  echo "acqb_skew_ps = $&acqb_skew_ps"
+  echo "strobe_ps = $&strobe_ps"
+  echo "run_ua = $&run_ua"
+  echo "off_ua = $&off_ua"
+else
+  echo "phasegen: a measure failed, no figure printed"
+end
+.endc
+.end
