@@ -58,7 +58,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient: the clock sources draw their own current, so only the supply source is measured
 .tran 20p 100n uic
-.option klu reltol=1e-3
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save i(vdd) v(lclk) v(xdut.acq0) v(xdut.rd0) v(xdut.ampa)
 .control
 run
@@ -69,4 +69,5 @@ let current_ua = -idd*1e6
 print current_ua
 let switching_mv = max(lclk_pp, drive_pp)*1000
 print switching_mv
+rusage totcputime
 .endc

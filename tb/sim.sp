@@ -65,7 +65,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient; tap r is the pair difference of the held outputs of periods 61+r and 71+r over 0.4 V
 .tran 50p 380n uic
-.option klu reltol=1e-3
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(adcap) v(adcan) v(adcbp) v(adcbn)
 .control
 run
@@ -84,4 +84,5 @@ let tap1 = (p1-m1)/0.4
 let tap2 = (p2-m2)/0.4
 let tap3 = (p3-m3)/0.4
 print tap0 tap1 tap2 tap3
+rusage totcputime
 .endc

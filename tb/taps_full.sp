@@ -20,7 +20,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient, held ADC samples written for the weight extraction
 .tran 50p {tstop} uic
-.option klu reltol=1e-3
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(adcap) v(adcan) v(adcbp) v(adcbn) i(vdd)
 .control
 run
@@ -28,4 +28,5 @@ linearize v(adcap) v(adcan) v(adcbp) v(adcbn)
 set wr_singlescale
 set wr_vecnames
 wrdata taps.dat v(adcap) v(adcan) v(adcbp) v(adcbn)
+rusage totcputime
 .endc

@@ -22,10 +22,12 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient to DONE
 .tran 50p 1100n uic
-.option klu reltol=1e-3
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(vdd) v(en) v(done) v(xdut.biasok) v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
 .control
+* Keep the default trtol of 7. ngspice drops it to 1 for any XSPICE device, and the bridges here have explicit edges.
+set xtrtol=7
 run
 meas tran supply find v(vdd) at=1n
 let half = supply/2
@@ -40,9 +42,10 @@ let weight = 32
 foreach bit 5 4 3 2 1 0
   meas tran level_a find v(xdut.trima$bit) at=1090n
   meas tran level_b find v(xdut.trimb$bit) at=1090n
-  let trima = trima + weight*(level_a > half)
-  let trimb = trimb + weight*(level_b > half)
+  let trima = trima + weight*(level_a gt half)
+  let trimb = trimb + weight*(level_b gt half)
   let weight = weight/2
 end
 print ready_ns biasok_after_en_ns trima trimb
+rusage totcputime
 .endc
