@@ -47,8 +47,10 @@ $(COSIM): rtl/cal_cosim.v rtl/cal_sar.sv
 
 # run one deck outside signoff at CORNER, TEMP and VDD
 # The deck keeps its title; models, temperature and supply go in under it.
+# Copy the SPICE levels to build/spice with $$ROOT filled in. The decks' ../spice includes find them there first.
 define run_deck
-	@mkdir -p $(BUILD)/$(1)
+	@mkdir -p $(BUILD)/$(1) $(BUILD)/spice
+	for file in spice/*.sp; do sed 's|\$$ROOT|$(ROOT)|g' $$file > $(BUILD)/spice/$$(basename $$file); done
 	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \
 	  echo "set num_threads=1"; \
 	  echo "setcs sourcepath = ( \$$sourcepath $(ROOT)/tb $(ROOT)/spice )"; } > $(BUILD)/$(1)/.spiceinit
@@ -61,7 +63,7 @@ define run_deck
 	  tail -n +2 $(2) | sed 's|\$$ROOT|$(ROOT)|g'; \
 	  echo "$(3)"; } > $(BUILD)/$(1)/run.sp
 	cd $(BUILD)/$(1) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@! grep -E "^(Error|ERROR)|Timestep too small|simulation\(s\) aborted" $(BUILD)/$(1)/run.log
+	@! grep -E "^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|Cannot open|failed to load" $(BUILD)/$(1)/run.log
 endef
 
 # whole equalizer, one code on each tap, impulse response

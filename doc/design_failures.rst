@@ -46,3 +46,11 @@ A NAND SR latch fed straight from the StrongARM nodes loaded them differently de
 NMOS comparator pair starved at ss_cold
 ---------------------------------------
 At the 0.405 V output common mode of ss_cold, a long-channel NMOS pair carries only about 1 uA/um, so meeting both the noise at ff_hot and the speed at ss_cold needed about 100 um a side. A PMOS pair (72 um, 0.2 um) has 0.6 V of gate drive there and is used instead of the plan's NMOS pair.
+
+Slow output common mode at ss_cold (open)
+-----------------------------------------
+At ss_cold the tap weights of the first code set, 300 ns after EN, are half those of the later sets, so tap_error reads 138 %FS there while tt and ff_hot read under 1 %FS. The ADC-held outputs show the summers' output common mode at 40 mV at 300 ns, climbing about 0.6 mV/ns towards VOCM. A run of the bias and one summer alone at ss_cold shows why: the output reset switches share the ladder's VOCM tap with the outputs every period, and the tap, with 4 pF of decoupling behind the ladder's resistance, sags to 0.08 V at 100 ns instead of 0.34 V unloaded. The capacitive CMFB holds the outputs near the reset level, so the outputs and VOCM recover together and slowly. The planned fix is a low-impedance VOCM (a buffer or a stiffer tap) and a start-up check of the summers' output common mode in the startup bench. Until then the row stays in signoff/pending.
+
+Spur script read the supply ramp as an edge
+-------------------------------------------
+The first spur runs reported -31 dBc at tt with 90 mVpp of signal, because the script took the supply ramp at the start of the record for DONE's rising edge and analysed the start-up. The script now looks for edges only once the supply is up and the signal is low, and a test with a ramped record covers it. The same runs analysed again give -44 to -61 dBc with 380 to 400 mVpp.

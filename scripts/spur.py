@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from weights import MeasurementError  # noqa: E402
+from weights import MeasurementError, read_wrdata  # noqa: E402
 
 PERIOD_NS = 5.0
 HOLD_NS = 2.5
@@ -20,28 +20,21 @@ COLUMNS = ("time", "v(vdd)", "v(adcap)", "v(adcan)", "v(adcbp)", "v(adcbn)", "v(
 
 
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().split("\n")
-    if tuple(lines[0].split()) != COLUMNS:
-        raise MeasurementError(f"{path}: columns {lines[0].split()}, expected {list(COLUMNS)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS) or len(table) < 2 or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: not a rising table of {len(COLUMNS)} columns")
-    return table
+    return read_wrdata(path, COLUMNS)
 
 
 def rise(table, column):
-    """Time of the first rising crossing of half the supply."""
-    level = table[:, column] - table[:, 1] / 2
-    above = np.nonzero((level[1:] > 0) & (level[:-1] <= 0))[0]
+    """Time of the first rising crossing of half the supply once the supply is up, from a low level."""
+    supply = table[:, 1]
+    level = table[:, column] - supply / 2
+    up = supply > 0.99 * supply.max()
+    low = np.nonzero(up & (level < 0))[0]
+    if not len(low):
+        raise MeasurementError(f"{COLUMNS[column]} is never low once the supply is up")
+    above = np.nonzero(up[low[0]:] & (level[low[0]:] > 0))[0]
     if not len(above):
         raise MeasurementError(f"{COLUMNS[column]} never rises")
-    index = above[0]
+    index = low[0] + above[0] - 1
     return float(table[index, 0] - level[index] * (table[index + 1, 0] - table[index, 0]) / (level[index + 1] - level[index]))
 
 

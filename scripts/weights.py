@@ -19,21 +19,21 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if tuple(names) != COLUMNS:
-        raise MeasurementError(f"{path}: columns {names}, expected {list(COLUMNS)}")
+    if tuple(names) != tuple(columns):
+        raise MeasurementError(f"{path}: columns {names}, expected {list(columns)}")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS) or len(table) < 2:
-        raise MeasurementError(f"{path}: not a table of {len(COLUMNS)} columns")
+    if table.ndim != 2 or table.shape[1] != len(columns) or len(table) < 2:
+        raise MeasurementError(f"{path}: not a table of {len(columns)} columns")
     if np.any(np.diff(table[:, 0]) <= 0) or not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: time does not rise or a value is not finite")
     return table

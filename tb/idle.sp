@@ -69,5 +69,4 @@ let current_ua = -idd*1e6
 print current_ua
 let switching_mv = max(lclk_pp, drive_pp)*1000
 print switching_mv
-rusage totcputime
 .endc

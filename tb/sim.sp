@@ -84,5 +84,4 @@ let tap1 = (p1-m1)/0.4
 let tap2 = (p2-m2)/0.4
 let tap3 = (p3-m3)/0.4
 print tap0 tap1 tap2 tap3
-rusage totcputime
 .endc

@@ -30,7 +30,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 * Keep the default trtol of 7. ngspice drops it to 1 for any XSPICE device, and the bridges here have explicit edges.
 set xtrtol=7
 run
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=11n
 let half = supply/2
 let trima = 0
 let trimb = 0
@@ -47,5 +47,4 @@ linearize v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 set wr_singlescale
 set wr_vecnames
 wrdata spur.dat v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
-rusage totcputime
 .endc

@@ -28,5 +28,4 @@ linearize v(adcap) v(adcan) v(adcbp) v(adcbn)
 set wr_singlescale
 set wr_vecnames
 wrdata taps.dat v(adcap) v(adcan) v(adcbp) v(adcbn)
-rusage totcputime
 .endc

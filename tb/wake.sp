@@ -29,11 +29,11 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 * Keep the default trtol of 7. ngspice drops it to 1 for any XSPICE device, and the bridges here have explicit edges.
 set xtrtol=7
 run
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=11n
 let half = supply/2
 meas tran en_ns when v(en)=half rise=1
-meas tran done_ns when v(done)=half rise=1
-meas tran biasok_ns when v(xdut.biasok)=half rise=1
+meas tran done_ns when v(done)=half rise=1 td=12n
+meas tran biasok_ns when v(xdut.biasok)=half rise=1 td=12n
 let ready_ns = (done_ns - en_ns)*1e9
 let biasok_after_en_ns = (biasok_ns - en_ns)*1e9
 let trima = 0
@@ -47,5 +47,4 @@ foreach bit 5 4 3 2 1 0
   let weight = weight/2
 end
 print ready_ns biasok_after_en_ns trima trimb
-rusage totcputime
 .endc

@@ -8,8 +8,10 @@ T = spur.PERIOD_NS * 1e-9
 
 
 def record(offset_a=0.004, offset_b=-0.006, amplitude=0.2, cal_ns=52.0, done_ns=600.0, periods=160, vdd=1.2):
-    """Held ADC samples of two OTAs with offsets, a 3 fs/32 signal after DONE, and CAL and DONE edges."""
-    rows = []
+    """Held ADC samples of two OTAs with offsets, a 3 fs/32 signal after DONE, and CAL and DONE edges.
+
+    The supply ramps up first with DONE and CAL at half of it, as an undefined logic output does."""
+    rows = [(time * 1e-9, vdd * time / 4, 0, 0, 0, 0, vdd * time / 8, vdd * time / 8) for time in (0.0, 1.0, 2.0, 3.0)]
     for period in range(periods):
         time = (period + 1) * T + spur.HOLD_NS * 1e-9
         signal = amplitude * np.cos(2 * np.pi * 3 / 32 * period + 0.3) if time > done_ns * 1e-9 else 0.0
@@ -50,6 +52,12 @@ def test_offsets_in_both_orders(a, b):
 def test_window_follows_done():
     early = record(offset_a=0.01, offset_b=0.0, done_ns=400)
     assert spur.after(early)[1] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_supply_ramp_is_not_an_edge():
+    table = record(done_ns=400, cal_ns=52)
+    assert spur.rise(table, 6) == pytest.approx(52e-9, abs=1.1e-9)
+    assert spur.rise(table, 7) == pytest.approx(400e-9, abs=1.1e-9)
 
 
 def test_no_done_fails():

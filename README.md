@@ -25,7 +25,43 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 Every figure below was simulated in ngspice on the schematics (no block is drawn yet), with the kit's models. The run named beside each figure is a `signoff` bench (`signoff sim signoff/baytap.toml BENCH --corner CORNER`). The model, the flow of the logic and the extracted layout are not built yet, so no figure comes from them.
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.47 %FS | | | taps_full, code_half 0 and 1 |
+| Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.45 %FS | 138 %FS, unmet | 0.76 %FS | taps |
+| Common full-scale tap gain (reported) | | 0.422 V/V | 0.183 V/V, first set | 0.416 V/V | taps |
+| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.19 % | 0.95 % | 0.18 % | settle |
+| fs/2 spur after calibration, worst of 3 mismatch samples (spur_cal) | at most -38 dBc | -44.1 dBc | SPUR_SS | SPUR_FF | spur |
+| fs/2 tone before calibration, worst of 3 samples (reported) | | -22.5 dBc | BEFORE_SS | BEFORE_FF | spur |
+| Enable to calibrated and settled output (wake_time) | at most 1000 ns | WAKE_TT | WAKE_SS | WAKE_FF | wake |
+| Supply current in power-down, CLK, PP and PTR running (idle_current) | at most 10 uA | | | 6.8 uA | idle |
+| Power at 200 MS/s (power) | at most 15 mW | 4.34 mW | | | taps |
+| Differential loop phase margin (loop_margin) | at least 60 deg | 90.9 deg | 96.7 deg | 90.4 deg | loop |
+| Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 100.4 deg | 99.1 deg | 102.7 deg | loop |
+| Bias start-up (bias_startup) | at most 300 ns | 161 ns | 194 ns | 136 ns | startup |
+| Logic bench failures (logic_bench) | 0 | 0 | | | logic |
+| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic |
+| Routed logic DRC and antenna violations (flow_violations) | 0 | 0 | | | flow |
+| Setup and hold slack of the logic, slow corner | at least 0 ns | 0.59 and 0.24 ns | | | flow |
+| Setup and hold slack of the logic, fast corner | at least 0 ns | 0.93 and 0.07 ns | | | flow |
+| Model against transistors (model_agreement) | at most 1 %FS | not built | | | |
+| Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 786 uVrms | 674 uVrms | 896 uVrms | noise |
+| SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | |
+
+The whole-circuit figures come from `signoff run signoff/baytap.toml`, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. The logic's figures come from its RTL benches in Icarus and the flow's figures from the routed logic (the flow's own nominal parasitics), not from the analog schematic. idle_current counts the transistor blocks only; the logic's leakage is not added yet. The tap error at ss_cold is unmet because the summers' output common mode takes several hundred nanoseconds to settle there (doc/design_failures.rst); the later code sets of the same run agree with each other.
+
+Each bench runs on one thread. These are the run times at tt in that signoff run, with eight runs sharing the machine's eight cores, so they are close to CPU time.
+
+| Bench | Simulated time | Run time at tt |
+|---|---|---|
+| taps_full (each half) | 1.74 us | 41 min |
+| taps | 1.14 us | 29 min |
+| spur (each sample) | 1.0 us | 30 min |
+| wake | 1.1 us | WAKE_MIN |
+| idle | 0.1 us, at ff_hot | IDLE_MIN |
+| settle | 55 ns of block | 1.3 min |
+
+The whole circuit runs at about 24 to 30 CPU minutes per simulated microsecond at tt (taps_full 23.7, taps 25.8, spur with the co-simulated logic 29.7), twice the plan's budget of 15.
 
 Rows of the specification that are not met, and parts that are not built, are listed in signoff/pending, which `signoff run` prints.
 
