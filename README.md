@@ -31,8 +31,8 @@ Every figure below was simulated in ngspice on the schematics (no block is drawn
 | Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.45 %FS | 138 %FS, unmet | 0.76 %FS | taps |
 | Common full-scale tap gain (reported) | | 0.422 V/V | 0.183 V/V, first set | 0.416 V/V | taps |
 | Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.19 % | 0.95 % | 0.18 % | settle |
-| fs/2 spur after calibration, worst of 3 mismatch samples (spur_cal) | at most -38 dBc | -44.1 dBc | SPUR_SS | SPUR_FF | spur |
-| fs/2 tone before calibration, worst of 3 samples (reported) | | -22.5 dBc | BEFORE_SS | BEFORE_FF | spur |
+| fs/2 spur after calibration, worst of 3 mismatch samples (spur_cal) | at most -38 dBc | -44.1 dBc | -32.9 dBc, unmet | -43.0 dBc | spur |
+| fs/2 tone before calibration, worst of 3 samples (reported) | | -22.5 dBc | -19.6 dBc | -22.2 dBc | spur |
 | Enable to calibrated and settled output (wake_time) | at most 1000 ns | WAKE_TT | WAKE_SS | WAKE_FF | wake |
 | Supply current in power-down, CLK, PP and PTR running (idle_current) | at most 10 uA | | | 6.8 uA | idle |
 | Power at 200 MS/s (power) | at most 15 mW | 4.34 mW | | | taps |
