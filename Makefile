@@ -23,7 +23,7 @@ C1 ?= -8
 C2 ?= 4
 C3 ?= -2
 
-.PHONY: all cells cosim sim cal check test signoff clean
+.PHONY: all cells cosim sim cal check clean
 
 all: cells cosim
 

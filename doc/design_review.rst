@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Calibration decides on strobes that end the searched OTA's reset period, so its trim runs to a rail and the fs/2 tone reaches about -11 dBc.
      - serious
      - cal_sar reads PP and decides only on the strobe that ends the searched OTA's amplify period, COMP is registered on the falling edge, SEL drives the comparator mux.
-     - wake and spur release EN in opposite PP phases; the logic's self-checking bench checks the PP parity of every decision for both EN phases (listed in signoff/pending until it runs in signoff).
+     - wake and spur release EN in opposite PP phases; the logic bench (tb/cal_sar_tb.sv, row logic_bench) checks the PP parity of every decision for both EN phases.
    * - 2
      - The spur budget counted one LSB where a whole final step plus decision noise applies, -36.7 dBc at ff_hot.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - VDD ramps with EN high: flops power up at random, DONE reads high and the trims start apart.
      - serious
      - Reset while EN or BIASOK is low, released through a two-flop synchronizer on LCLK; unused states return to reset.
-     - startup includes a supply ramp with EN high and prints BIASOK's rise; the Icarus reset test is listed in signoff/pending.
+     - startup includes a supply ramp with EN high and prints BIASOK's rise; the Icarus reset test (tb/cal_sar_reset.sv, row logic_reset) fails on any unknown output.
    * - 7
      - A long PMOS input pair at 0.35 V loads the summing node, beta falls to about 0.1 and settling misses by 7 %.
      - serious

@@ -23,7 +23,7 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 ## Results
 
-Every figure below was simulated in ngspice on the schematics (no block is drawn yet), with the kit's models. The run named beside each figure is a `signoff` bench (`signoff sim signoff/baytap.toml BENCH --corner CORNER`). The model, the flow of the logic and the extracted layout are not built yet, so no figure comes from them.
+Every analog figure below was simulated in ngspice from the schematics, with the kit's models and estimated wire loads. No block is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. The run named beside each figure is a bench of signoff/baytap.toml, and a single one can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below was simulated in ngspice on the schematics (no block is drawn
 | Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.19 % | 0.95 % | 0.18 % | settle |
 | fs/2 spur after calibration, worst of 3 mismatch samples (spur_cal) | at most -38 dBc | -44.1 dBc | -32.9 dBc, unmet | -43.0 dBc | spur |
 | fs/2 tone before calibration, worst of 3 samples (reported) | | -22.5 dBc | -19.6 dBc | -22.2 dBc | spur |
-| Enable to calibrated and settled output (wake_time) | at most 1000 ns | WAKE_TT | WAKE_SS | WAKE_FF | wake |
+| Enable to calibrated and settled output (wake_time) | at most 1000 ns | 651 ns | 721 ns | 610 ns | wake |
 | Supply current in power-down, CLK, PP and PTR running (idle_current) | at most 10 uA | | | 6.8 uA | idle |
 | Power at 200 MS/s (power) | at most 15 mW | 4.34 mW | | | taps |
 | Differential loop phase margin (loop_margin) | at least 60 deg | 90.9 deg | 96.7 deg | 90.4 deg | loop |
@@ -48,18 +48,21 @@ Every figure below was simulated in ngspice on the schematics (no block is drawn
 | Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 786 uVrms | 674 uVrms | 896 uVrms | noise |
 | SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | |
 
-The whole-circuit figures come from `signoff run signoff/baytap.toml`, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. The logic's figures come from its RTL benches in Icarus and the flow's figures from the routed logic (the flow's own nominal parasitics), not from the analog schematic. idle_current counts the transistor blocks only; the logic's leakage is not added yet. The tap error at ss_cold is unmet because the summers' output common mode takes several hundred nanoseconds to settle there (doc/design_failures.rst); the later code sets of the same run agree with each other.
+The figures come from one `signoff run signoff/baytap.toml` of this circuit (through `make check` in a clean clone), whose run folders are build/signoff/baytap/spec/BENCH/CORNER. It ended SIGNOFF OPEN, with tap_error, spur_cal and model_agreement open in signoff/pending. The logic's figures come from its RTL benches in Icarus and the flow's figures from the routed logic (the flow's own nominal parasitics), not from the analog schematic. idle_current counts the transistor blocks only; the logic's leakage is not added yet. The tap error at ss_cold is unmet because the summers' output common mode takes several hundred nanoseconds to settle there (doc/design_failures.rst); the later code sets of the same run agree with each other.
 
 Each bench runs on one thread. These are the run times at tt in that signoff run, with eight runs sharing the machine's eight cores, so they are close to CPU time.
 
 | Bench | Simulated time | Run time at tt |
 |---|---|---|
-| taps_full (each half) | 1.74 us | 41 min |
-| taps | 1.14 us | 29 min |
-| spur (each sample) | 1.0 us | 30 min |
-| wake | 1.1 us | WAKE_MIN |
-| idle | 0.1 us, at ff_hot | IDLE_MIN |
-| settle | 55 ns of block | 1.3 min |
+| taps_full (each half) | 1.74 us of the whole circuit | 41 min |
+| taps | 1.14 us of the whole circuit | 29 min |
+| spur (each sample) | 1.0 us of the whole circuit and the logic | 30 min |
+| wake | 1.1 us of the whole circuit and the logic | 26 min |
+| idle | 0.1 us of the whole circuit, at ff_hot | 2.8 min |
+| settle | summer and four tap units | 1.3 min |
+| loop, noise, startup | block AC, noise and start-up runs | 9 s, 3 s, 10 s |
+| logic | Icarus bench and reset test | 2 s |
+| flow | synthesis to routing of cal_sar, one thread | about 5 min |
 
 The whole circuit runs at about 24 to 30 CPU minutes per simulated microsecond at tt (taps_full 23.7, taps 25.8, spur with the co-simulated logic 29.7), twice the plan's budget of 15.
 

@@ -2,7 +2,7 @@
 
 baytap is a 4-tap switched-capacitor feed-forward equalizer on IHP SG13G2 for 200 MS/s, 1.08 to 1.32 V and -40 to 85 C. This page collects the figures of the first transistor-level circuit. Every figure was simulated in ngspice from the schematics with the kit's models (no block is drawn or extracted yet, and the model is not built). The bench named beside each figure is a deck in tb/, run by `signoff sim signoff/baytap.toml BENCH --corner CORNER` or by `signoff run`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow process and passives) and ff_hot (1.32 V, 85 C, fast process and passives).
 
-The figures of the whole circuit are in the README's results table. The tap weights of every code at tt are plotted in tap_weights.png, made by scripts/plot_taps.py from the weight listings of the taps_full run.
+The figures of the whole circuit are in the README's results table. The tap weights of every code at tt are plotted in tap_weights.png, made by scripts/plot_taps.py from the weight listings (post.log) of the taps_full runs of `signoff run`, both halves, schematic.
 
 ![Tap weights of every code at tt](tap_weights.png)
 
@@ -10,7 +10,7 @@ The figures of the whole circuit are in the README's results table. The tap weig
 
 A period starts on the rising edge of CLK. In period n, slot n mod 5 acquires the follower output on the bit lines that its tap codes select, one unit of each other slot is read into the OTA that PP selects, and the other OTA resets. A sample taken in period m appears in y[m+1] to y[m+4] through taps 0 to 3. OTA A's output is valid at the end of periods with PP high, OTA B's at the end of periods with PP low.
 
-After EN rises, the bias starts, BIASOK rises, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM. After 40 cycles the logic searches OTA A's and then OTA B's trim code, MSB first, one decision every 4 cycles and a majority of three strobes for the last two bits. CAL falls after the second search and DONE rises 6 cycles later. The logic takes about 108 cycles from the release of reset to DONE (cosim_check at tt).
+After EN rises, the bias starts, BIASOK rises, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM. After 40 cycles the logic searches OTA A's and then OTA B's trim code, MSB first, one decision every 4 cycles and a majority of three strobes for the last two bits. CAL falls after the second search and DONE rises 6 cycles later. The logic takes about 108 cycles from the release of reset to DONE (cosim_check at tt). DONE rises 651 ns after EN at tt, 721 ns at ss_cold and 610 ns at ff_hot (wake).
 
 ## Gain
 
