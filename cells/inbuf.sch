@@ -88,9 +88,21 @@ C {lab_pin.sym} 680 600 0 0 {name=l54 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 720 630 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 600 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {tail, 28 NBIAS units give 250 uA at a 0.35 V drain} 740 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RICP w=0.5u l=98u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 570 0 1 {name=l5001 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1400 630 0 1 {name=l5002 sig_type=std_logic lab=VICM}
+T {50 kOhm, VICM is the input's own common mode} 1440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RICN w=0.5u l=98u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 570 0 1 {name=l5003 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2100 630 0 1 {name=l5004 sig_type=std_logic lab=VICM}
+T {50 kOhm, matched to RICP} 2140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CICM model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 1 {name=l5005 sig_type=std_logic lab=VICM}
+C {lab_pin.sym} 2800 630 0 1 {name=l5006 sig_type=std_logic lab=VSS}
+T {1.4 pF, 34 ns with the 25 kOhm pair} 2840 640 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p57 lab=INP}
 C {ipin.sym} -400 -260 0 0 {name=p58 lab=INN}
-C {ipin.sym} -400 -220 0 0 {name=p59 lab=VICM}
+C {opin.sym} -400 -220 0 0 {name=p59 lab=VICM}
 C {ipin.sym} -400 -180 0 0 {name=p60 lab=CAL}
 C {ipin.sym} -400 -140 0 0 {name=p61 lab=NBIAS}
 C {opin.sym} -400 -100 0 0 {name=p62 lab=BUFP}

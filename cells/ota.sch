@@ -40,12 +40,12 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=casp}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {NMOS cascode, needed for 40 dB gain} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MSRCP l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MSRCP l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=pcp}
-C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {CMFB-controlled source, 460 uA} 40 340 0 0 0.2 0.2 {}
+T {fixed two thirds of the source, on the replica level CMR} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPCP l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l29 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=VCP}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1620 330 0 1 {name=l43 sig_type=std_logic lab=casn}
 C {lab_pin.sym} 1620 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {NMOS cascode, needed for 40 dB gain} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MSRCN l=0.5u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MSRCN l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 1 {name=l45 sig_type=std_logic lab=pcn}
-C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=CMR}
 C {lab_pin.sym} 2020 270 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 300 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {CMFB-controlled source, 460 uA} 2040 340 0 0 0.2 0.2 {}
+T {fixed two thirds of the source, on the replica level CMR} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPCN l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=VCP}
@@ -136,12 +136,24 @@ C {lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1220 930 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {20 uA for the PMOS cascode bias} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MBP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MBP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 930 0 1 {name=l89 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1580 900 0 0 {name=l90 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1620 870 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 900 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {diode sets VCP, leaves 0.25 V on the CMFB source} 1640 940 0 0 0.2 0.2 {}
+T {weak diode sets VCP low, so the sources keep 0.25 V at ss_cold} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MCTLP l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1200 0 0 {name=l902 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 20 1230 0 1 {name=l903 sig_type=std_logic lab=pcp}
+C {lab_pin.sym} 20 1200 0 1 {name=l904 sig_type=std_logic lab=VDD}
+T {CMFB-controlled third of the source} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MCTLN l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 1200 0 0 {name=l906 sig_type=std_logic lab=CMC}
+C {lab_pin.sym} 2020 1230 0 1 {name=l907 sig_type=std_logic lab=pcn}
+C {lab_pin.sym} 2020 1200 0 1 {name=l908 sig_type=std_logic lab=VDD}
+T {CMFB-controlled third of the source} 2040 1240 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p93 lab=INP}
 C {ipin.sym} -300 -160 0 0 {name=p94 lab=INN}
 C {opin.sym} -300 -120 0 0 {name=p95 lab=OUTP}

@@ -11,7 +11,7 @@
 + cal sel comp lclk ppl biasok outap outan outbp outbn vdd vss
 
 * bias and reference ladder
-xbias en nbias pbias biasok vcmi vcms vicm vocm vtrh vtrl vdd vss bias
+xbias en nbias pbias biasok vcmi vcms vocm vtrh vtrl vdd vss bias
 
 * input followers
 xbuf inp inn vicm cal nbias bufp bufn vdd vss inbuf

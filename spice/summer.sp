@@ -11,8 +11,8 @@ xcore SUMP SUMN AMP RST T5 T4 T3 T2 T1 T0 VCMI VOCM VTRH VTRL PBIAS NBIAS OUTP O
 * amplifier and common-mode feedback
 * OTA, 1.1 mA for 6 mS against about 0.5 pF per side (OTAP - OTAN rises with gatep - gaten)
 xota gatep gaten OTAP OTAN CMC CMR PBIAS NBIAS VDD VSS ota
-* CMFB, 62 fF sense capacitors refreshed to the replica level CMR in reset
-xcmfb OUTP OUTN CMC CMR RST VDD VSS cmfb
+* CMFB, 103 fF sense and 51 fF refresh capacitors a side, output short in reset
+xcmfb OUTP OUTN CMC CMR VOCM AMP RST VDD VSS cmfb
 
 * offset trim
 * 63 units of 2.13 fF per side. Code units sit on gatep, whose feedback capacitor goes to OUTN, so a higher code raises OUTP - OUTN.
@@ -35,10 +35,6 @@ xmbusn gatep AMP SUMN VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xmrstip gaten RST VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * 2 um, matched to the P side
 xmrstin gatep RST VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* 4 um, holds the output at VOCM against the OTA's current offset
-xmrstop OUTP RST VOCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-* 4 um, matched to the P side
-xmrston OUTN RST VOCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 * wire loads
 * summing node, switches to the pair gates and Cf
