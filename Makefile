@@ -6,8 +6,14 @@ PDK_ROOT ?= /opt/pdk
 ROOT := $(CURDIR)
 BUILD := build
 CORNER ?= tt
-TEMP ?= 27
-VDD ?= 1.2
+TEMP_tt := 27
+TEMP_ss := -40
+TEMP_ff := 85
+VDD_tt := 1.2
+VDD_ss := 1.08
+VDD_ff := 1.32
+TEMP ?= $(TEMP_$(CORNER))
+VDD ?= $(VDD_$(CORNER))
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf tapdac shunit ota cmfb trimdac comparator phasegen bias
@@ -23,7 +29,7 @@ C1 ?= -8
 C2 ?= 4
 C3 ?= -2
 
-.PHONY: all cells cosim sim cal check clean
+.PHONY: all cells cosim sim cal crossings check clean
 
 all: cells cosim
 
@@ -62,24 +68,41 @@ define run_deck
 	  for cell in $(NETLISTS); do echo ".include $(ROOT)/$$cell"; done; \
 	  tail -n +2 $(2) | sed 's|\$$ROOT|$(ROOT)|g'; \
 	  echo "$(3)"; } > $(BUILD)/$(1)/run.sp
-	cd $(BUILD)/$(1) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@cd $(BUILD)/$(1) && { ngspice -b run.sp > run.log 2>&1 & pid=$$!; start=$$SECONDS; \
+	  while sleep 20; kill -0 $$pid 2>/dev/null; do \
+	    tr '\r' '\n' < run.log | awk -v minutes=$$(( (SECONDS - start) / 60 )) \
+	      '/Reference value/ {time = $$4} END {if (time) printf "$(1): %.1f ns simulated after %d min\n", time * 1e9, minutes}'; \
+	  done; wait $$pid; } || { tail -20 run.log; exit 1; }
 	@! grep -E "^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|Cannot open|failed to load" $(BUILD)/$(1)/run.log
 endef
 
 # whole equalizer, one code on each tap, impulse response
+# A full-scale pair comes first and gives the common gain that the ideal weights scale with.
 sim: cells
-	$(call run_deck,sim,tb/sim.sp,.param c0=$(C0) c1=$(C1) c2=$(C2) c3=$(C3))
-	@echo "impulse response at $(CORNER), $(TEMP) C, $(VDD) V, codes $(C0) $(C1) $(C2) $(C3):"
-	@grep -E "^tap[0-3] " $(BUILD)/sim/run.log
+	@[ -n "$(VDD_$(CORNER))" ] || { echo "CORNER must be tt, ss or ff"; exit 1; }
+	@mkdir -p $(BUILD)/sim
+	@echo "sim: corner $(CORNER) (passives $(PASSIVE_$(CORNER))), $(TEMP) C, VDD $(VDD) V, codes $(C0) $(C1) $(C2) $(C3)"
+	python3 scripts/stimulus.py --sim $(C0) $(C1) $(C2) $(C3) $(BUILD)/sim/sim_stim.inc
+	$(call run_deck,sim,tb/sim.sp,)
+	@echo "impulse response at corner $(CORNER), $(TEMP) C, VDD $(VDD) V, codes $(C0) $(C1) $(C2) $(C3):"
+	@python3 scripts/weights.py sim $(C0) $(C1) $(C2) $(C3) $(BUILD)/sim/taps.dat
 
 # wake-up with the calibration logic
+# The search is printed from the record: each OTA's code after every decision, then DONE and ready from EN.
 cal: cells cosim
+	@[ -n "$(VDD_$(CORNER))" ] || { echo "CORNER must be tt, ss or ff"; exit 1; }
+	@echo "cal: corner $(CORNER) (passives $(PASSIVE_$(CORNER))), $(TEMP) C, VDD $(VDD) V, codes 15 -8 4 -2, 0.4 Vpp square over 10 periods, EN released with PP high"
 	$(call run_deck,cal,tb/wake.sp,)
-	@grep -E "^(ready_ns|trima|trimb|done|before_dbc)" $(BUILD)/cal/run.log
+	@python3 scripts/wake.py $(BUILD)/cal/wake.dat
+
+# block benches at the crossings of the ranges, outside CI
+# Each run is one ngspice thread; the table goes to doc/crossings.md.
+crossings: cells
+	python3 scripts/crossings.py
 
 # tests, then every configuration in signoff/
 check: all
-	python3 -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ] || exit $$status
+	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

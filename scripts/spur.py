@@ -8,59 +8,44 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from weights import MeasurementError, read_wrdata  # noqa: E402
+from weights import MeasurementError  # noqa: E402
+from wake import HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, held, read_record, trajectory  # noqa: E402, F401
 
-PERIOD_NS = 5.0
-HOLD_NS = 2.5
 FULL_SCALE_PEAK = 0.2       # V differential, half of 400 mVpp
 RECORD = 32                 # samples after calibration
 SIGNAL_BIN = 3              # the input lies at 3 fs/32
-WAIT_WINDOW = (30, 40)      # periods after CAL rises, the end of the logic's 40-cycle wait
-COLUMNS = ("time", "v(vdd)", "v(adcap)", "v(adcan)", "v(adcbp)", "v(adcbn)", "v(xdut.cal)", "v(done)")
+WAIT_PERIODS = 40           # the logic's wait from CAL's rise to the first decision
+WAIT_WINDOW = (30, 40)      # periods after CAL rises, the end of the wait
+DECISIONS = 6
+SAME_SLOTS = 10             # periods after which one OTA reads the same slots again
+REFERENCE_COLUMNS = ("v(xdut.xcore.vtrh)", "v(xdut.xcore.vtrl)", "v(xdut.xcore.vocm)")
+COLUMNS = ("time", "v(vdd)") + OUTPUT_COLUMNS + ("v(xdut.cal)", "v(done)") + TRIM_COLUMNS + REFERENCE_COLUMNS
 
 
 def read_table(path):
-    return read_wrdata(path, COLUMNS)
+    return read_record(path, COLUMNS)
 
 
-def rise(table, column):
-    """Time of the first rising crossing of half the supply once the supply is up, from a low level."""
-    supply = table[:, 1]
-    level = table[:, column] - supply / 2
-    up = supply > 0.99 * supply.max()
-    low = np.nonzero(up & (level < 0))[0]
-    if not len(low):
-        raise MeasurementError(f"{COLUMNS[column]} is never low once the supply is up")
-    above = np.nonzero(up[low[0]:] & (level[low[0]:] > 0))[0]
-    if not len(above):
-        raise MeasurementError(f"{COLUMNS[column]} never rises")
-    index = low[0] + above[0] - 1
-    return float(table[index, 0] - level[index] * (table[index + 1, 0] - table[index, 0]) / (level[index + 1] - level[index]))
-
-
-def output(table, period):
-    """Differential output of the period's OTA (A in even periods) as held by its ADC."""
-    time = ((period + 1) * PERIOD_NS + HOLD_NS) * 1e-9
-    if time > table[-1, 0]:
-        raise MeasurementError(f"period {period} lies past the end of the record")
-    pair = (2, 3) if period % 2 == 0 else (4, 5)
-    return float(np.interp(time, table[:, 0], table[:, pair[0]]) - np.interp(time, table[:, 0], table[:, pair[1]]))
-
-
-def before(table):
+def before(record):
     """Tone from the two OTAs' offset difference at the end of the wait, in dBc of full scale."""
-    first = int(np.ceil(rise(table, 6) * 1e9 / PERIOD_NS))
+    first = int(np.ceil(crossing(record, "v(xdut.cal)") * 1e9 / PERIOD_NS))
     periods = range(first + WAIT_WINDOW[0], first + WAIT_WINDOW[1])
-    even = np.mean([output(table, n) for n in periods if n % 2 == 0])
-    odd = np.mean([output(table, n) for n in periods if n % 2 == 1])
+    even = np.mean([held(record, n) for n in periods if n % 2 == 0])
+    odd = np.mean([held(record, n) for n in periods if n % 2 == 1])
     return 20 * np.log10(max(abs(even - odd) / 2, 1e-12) / FULL_SCALE_PEAK)
 
 
-def after(table):
+def window(record):
+    """First and last period of the record after calibration."""
+    first = int(np.ceil(crossing(record, "v(done)") * 1e9 / PERIOD_NS)) + 1
+    return first, first + RECORD - 1
+
+
+def after(record):
     """Tone at fs/2 against the signal at 3 fs/32, from 32 outputs after DONE; and the signal's peak-to-peak."""
-    first = int(np.ceil(rise(table, 7) * 1e9 / PERIOD_NS)) + 1
-    record = np.array([output(table, n) for n in range(first, first + RECORD)])
-    spectrum = np.fft.rfft(record) / RECORD
+    first, last = window(record)
+    samples = np.array([held(record, n) for n in range(first, last + 1)])
+    spectrum = np.fft.rfft(samples) / RECORD
     signal = 2 * abs(spectrum[SIGNAL_BIN])
     tone = abs(spectrum[RECORD // 2])
     if signal < 1e-6:
@@ -68,18 +53,72 @@ def after(table):
     return 20 * np.log10(max(tone, 1e-12) / signal), 2 * signal
 
 
+def steps(record):
+    """Each OTA's trim step at the end of its search, in V of held output per code, and its final code.
+
+    The two trial codes of the last two decisions differ by one code, and one of them is the final code or its
+    neighbour. The step between them is the mean change of the held output between periods 10 apart, so that both
+    outputs of a pair come from the same OTA and the same slots, each taken where the reset and amplify phases
+    before it both ran at its code."""
+    start = crossing(record, "v(xdut.cal)")
+    end = crossing(record, "v(xdut.cal)", rising=False, after=start)
+    found = {}
+    for parity, ota in enumerate(("a", "b")):
+        path = [(time, code) for time, code in trajectory(record, ota, start) if time <= end]
+        if len(path) < DECISIONS:
+            raise MeasurementError(f"OTA {ota.upper()} took {len(path)} trial codes before CAL fell, expected {DECISIONS}")
+        trials = [code for time, code in path[:DECISIONS]]
+        if abs(trials[-1] - trials[-2]) != 1:
+            raise MeasurementError(f"OTA {ota.upper()}'s last two trial codes {trials[-2]} and {trials[-1]} are not one code apart")
+        clean = []
+        for index in (DECISIONS - 2, DECISIONS - 1):
+            applied = path[index][0]
+            following = path[index + 1][0] if index + 1 < len(path) else end
+            clean.append([n for n in range(int(applied * 1e9 / PERIOD_NS) + 2, int(following * 1e9 / PERIOD_NS))
+                          if n % 2 == parity])
+        pairs = [(n, m) for n in clean[0] for m in clean[1] if (m - n) % SAME_SLOTS == 0]
+        if not pairs:
+            raise MeasurementError(f"OTA {ota.upper()} has no outputs at codes {trials[-2]} and {trials[-1]} from the same slots")
+        change = np.mean([held(record, m) - held(record, n) for n, m in pairs])
+        found[ota] = (change / (trials[-1] - trials[-2]), path[-1][1])
+    return found
+
+
+def references(record):
+    """Smallest and largest VTRH - VTRL and VOCM over the search, from the end of the wait to CAL's fall."""
+    start = crossing(record, "v(xdut.cal)")
+    end = crossing(record, "v(xdut.cal)", rising=False, after=start)
+    inside = (record.time >= start + WAIT_PERIODS * PERIOD_NS * 1e-9) & (record.time <= end)
+    if not inside.any():
+        raise MeasurementError("CAL fell before the end of the wait")
+    span = record["v(xdut.xcore.vtrh)"][inside] - record["v(xdut.xcore.vtrl)"][inside]
+    common = record["v(xdut.xcore.vocm)"][inside]
+    return float(span.min()), float(span.max()), float(common.min()), float(common.max())
+
+
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "spur.dat"
+    print(f"spur: reading {path}")
     try:
-        table = read_table(path)
-        tone_before = before(table)
-        tone_after, swing = after(table)
+        record = read_table(path)
+        tone_before = before(record)
+        tone_after, swing = after(record)
+        trims = steps(record)
+        span_min, span_max, common_min, common_max = references(record)
     except MeasurementError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
     print(f"before_dbc = {tone_before:.4g}")
     print(f"cal_dbc = {tone_after:.4g}")
     print(f"signal_mvpp = {swing * 1000:.4g}")
+    for ota in ("a", "b"):
+        step, code = trims[ota]
+        print(f"trim{ota} = {code}")
+        print(f"step_{ota}_mv = {step * 1000:.4g}")
+    print(f"trim_span_min_mv = {span_min * 1000:.4g}")
+    print(f"trim_span_max_mv = {span_max * 1000:.4g}")
+    print(f"vocm_min_v = {common_min:.4g}")
+    print(f"vocm_max_v = {common_max:.4g}")
     return 0
 
 

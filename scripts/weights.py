@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
 
 COLUMNS = ("time", "v(adcap)", "v(adcan)", "v(adcbp)", "v(adcbn)")
-HOLD_NS = 2.5       # into the next period, where the sample is held on the ADC capacitor
+HOLD_NS = stimulus.HOLD_NS
 MIN_FULL_SCALE = 0.05
 
 
@@ -42,7 +42,8 @@ def read_wrdata(path, columns=COLUMNS):
 def output(table, period):
     """Differential output of the OTA that amplified in the period (A in even periods), as held by its ADC."""
     time = (period + 1) * stimulus.PERIOD_NS * 1e-9 + HOLD_NS * 1e-9
-    if not table[0, 0] <= time <= table[-1, 0]:
+    # The record ends at the last held sample, so allow the grid's rounding there
+    if not table[0, 0] <= time <= table[-1, 0] + 1e-12:
         raise MeasurementError(f"period {period} lies outside the record ({table[-1, 0] * 1e9:.1f} ns)")
     pair = (1, 2) if period % 2 == 0 else (3, 4)
     return float(np.interp(time, table[:, 0], table[:, pair[0]]) - np.interp(time, table[:, 0], table[:, pair[1]]))
@@ -71,27 +72,59 @@ def errors(found):
 
 def sets_for(bench):
     if bench == "taps_full":
+        # signoff sim --at passes the half as 0.0 or 1.0
         half = os.environ.get("SIGNOFF_CODE_HALF")
-        if half not in ("0", "1"):
+        try:
+            number = float(half)
+        except (TypeError, ValueError):
+            number = None
+        if number not in (0.0, 1.0):
             raise MeasurementError(f"SIGNOFF_CODE_HALF is {half!r}, expected 0 or 1")
-        return stimulus.full_sets(int(half))
+        return stimulus.full_sets(int(number))
     if bench == "taps":
         return stimulus.CORNER_SETS
     raise MeasurementError(f"unknown bench {bench!r}")
 
 
+def parse_codes(words):
+    """Four tap codes from -15 to 15, where '-0' is negative zero."""
+    try:
+        codes = tuple(word if word == "-0" else int(word) for word in words)
+        for code in codes:
+            stimulus.bits(code)
+    except ValueError as error:
+        raise MeasurementError(f"codes {' '.join(words)}: {error}") from None
+    if len(codes) != stimulus.TAPS:
+        raise MeasurementError(f"{len(codes)} codes given, expected {stimulus.TAPS}")
+    return codes
+
+
+def print_sim(gain, rows):
+    """The asked-for set beside its ideal weights from the common full-scale gain."""
+    print(f"common full-scale gain {gain:.4f} V/V (mean of the four taps at code 15)")
+    print("tap  code  weight V/V  ideal V/V  error %FS")
+    for index, tap, code, normalized, error in rows:
+        if index == 1:
+            print(f"{tap:3d}  {code:+4d}  {normalized * gain / 15:+10.4f}  {code * gain / 15:+9.4f}  {error:9.2f}")
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: weights.py taps|taps_full [taps.dat]", file=sys.stderr)
+    bench = argv[1] if len(argv) > 1 else None
+    count = 6 if bench == "sim" else 2
+    if len(argv) not in (count, count + 1):
+        print("usage: weights.py taps|taps_full [taps.dat] | weights.py sim C0 C1 C2 C3 [taps.dat]", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        sets = sets_for(argv[1])
-        table = read_wrdata(argv[2] if len(argv) == 3 else folder / "taps.dat")
+        sets = stimulus.sim_sets(parse_codes(argv[2:6])) if bench == "sim" else sets_for(bench)
+        table = read_wrdata(argv[count] if len(argv) == count + 1 else folder / "taps.dat")
         gain, rows = errors(weights(table, sets))
     except MeasurementError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1
+    if bench == "sim":
+        print_sim(gain, rows)
+        return 0
     worst = max(rows, key=lambda row: row[4])
     for index, tap, code, normalized, error in rows:
         print(f"* set {index:2d} tap {tap} code {code:+3d} weight {normalized:+7.3f} error {error:5.2f} %FS")

@@ -1,63 +1,91 @@
-* comparator block bench
+comparator: decisions, speed, kickback and noise estimate, strobed by the phase generator on VOCM
 
-* Supplies
-vsupply vdd 0 {vdd}
+* supplies, ramped so that the bias starts from rest
+vsupply vdd 0 pwl(0 0 10n {vdd})
+vcomparator vdd vddcmp 0
 vload vddload 0 {vdd}
 
-* Inputs at 0.375 VDD, 0.5 mV differential, sign alternating every strobe
+* bias cell for VOCM, released at 12.3 ns
+ven ensrc 0 pwl(0 0 12.3n 0 12.35n {vdd})
+ren ensrc en 1k
+xbias en nbias pbias biasok vcmi vcms vocm vtrh vtrl vdd 0 bias
+
+* clock, ping-pong phase and pointer into the phase generator, 1 kOhm and 50 ps edges
+vclk clksrc 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+vpp ppsrc 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
+vptr0 ptr0src 0 pulse({vdd} 0 5n 50p 50p 19.95n 25n)
+vptr1 ptr1src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 25n)
+vptr2 ptr2src 0 pulse(0 {vdd} 10n 50p 50p 4.95n 25n)
+vptr3 ptr3src 0 pulse(0 {vdd} 15n 50p 50p 4.95n 25n)
+vptr4 ptr4src 0 pulse(0 {vdd} 20n 50p 50p 4.95n 25n)
+rclk clksrc clk 1k
+rpp ppsrc pp 1k
+rptr0 ptr0src ptr0 1k
+rptr1 ptr1src ptr1 1k
+rptr2 ptr2src ptr2 1k
+rptr3 ptr3src ptr3 1k
+rptr4 ptr4src ptr4 1k
+
+* logic outputs: CAL rises in the period before the first strobe at 300 ns, SEL moves to OTA B after the eighth
+vcal srccal 0 pwl(0 0 297.6n 0 297.65n {vdd})
+vsel srcsel 0 pwl(0 0 337.6n 0 337.65n {vdd})
+rcal srccal cal 1k
+rsel srcsel sel 1k
+
+* phase generator, the source of STROBE
+xpg clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en cal acq0 acq1 acq2 acq3 acq4 acqb0 acqb1 acqb2 acqb3 acqb4
++ top0 top1 top2 top3 top4 rd0 rd1 rd2 rd3 rd4 ampa rsta ampb rstb lclk ppl strobe vdd 0 phasegen
+
+* inputs 0.5 mV apart on VOCM, sign alternating every strobe, through 1 kOhm into the ADC sampling capacitor
 * OTA B's inputs carry the opposite sign, so a leaking mux flips the decision.
-.param vcm={0.375*vdd} vhalf=0.25m
-vap srcap 0 pulse({vcm-vhalf} {vcm+vhalf} 0.5n 50p 50p 4.95n 10n)
-van srcan 0 pulse({vcm+vhalf} {vcm-vhalf} 0.5n 50p 50p 4.95n 10n)
-vbp srcbp 0 pulse({vcm+vhalf} {vcm-vhalf} 0.5n 50p 50p 4.95n 10n)
-vbn srcbn 0 pulse({vcm-vhalf} {vcm+vhalf} 0.5n 50p 50p 4.95n 10n)
+.param vhalf=0.25m
+vap srcap vocm pulse({-vhalf} {vhalf} 298.5n 50p 50p 4.95n 10n)
+van srcan vocm pulse({vhalf} {-vhalf} 298.5n 50p 50p 4.95n 10n)
+vbp srcbp vocm pulse({vhalf} {-vhalf} 298.5n 50p 50p 4.95n 10n)
+vbn srcbn vocm pulse({-vhalf} {vhalf} 298.5n 50p 50p 4.95n 10n)
 rap srcap inap 1k
 ran srcan inan 1k
 rbp srcbp inbp 1k
 rbn srcbn inbn 1k
-
-* OTA output capacitance at each pin (ADC sampling capacitor)
 cap inap 0 200f
 can inan 0 200f
 cbp inbp 0 200f
 cbn inbn 0 200f
 
-* Controls: SEL moves to OTA B after the eighth strobe
-vstrobe srcstrobe 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
-vsel srcsel 0 pwl(0 0 39.6n 0 39.65n {vdd})
-vcal srccal 0 pwl(0 0 0.5n 0 0.55n {vdd})
-rstrobe srcstrobe strobe 1k
-rsel srcsel sel 1k
-rcal srccal cal 1k
-
-* Die temperature for the noise estimate
+* die temperature for the noise estimate
 btemp kelvin 0 v=temper+273.15
 
-* Comparator, loaded by a logic input
-* Minimum inverter for the logic input behind COMP
-xdut inap inan inbp inbn sel cal strobe comp vdd 0 comparator
+* comparator, loaded by a minimum inverter as the logic's input behind COMP
+xdut inap inan inbp inbn sel cal strobe comp vddcmp 0 comparator
 xloadp compb comp vddload vddload sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xloadn compb comp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-.tran 5p 82n
+* transient to the last decision
+.tran 50p 380n 0 0.5n uic
 
 .control
-set num_threads=1
-save strobe comp inap inan srcap srcan vdd kelvin vsupply#branch xdut.latchn @n.xdut.xminp.nsg13_lv_pmos[gm] @n.xdut.xminn.nsg13_lv_pmos[gm]
+save strobe comp inap inan srcap srcan vdd vocm biasok kelvin vcomparator#branch xdut.latchn @n.xdut.xminp.nsg13_lv_pmos[gm] @n.xdut.xminn.nsg13_lv_pmos[gm]
 run
 
-* Threshold from the supply
-let supply = -1
-meas tran supply find v(vdd) at=1n
+* threshold from the supply
+let supply = vecmax(v(vdd))
 let half = supply / 2
-
-* Check every decision and time every toggle of COMP
-let wrong = 0
 let failed = 0
+
+* bias settled before the first strobe
+let biasok_at = -1
+meas tran biasok_at when v(biasok)=half rise=1
+if biasok_at < 0 | biasok_at > 280n
+  echo "comparator: BIASOK did not rise before the strobes"
+  let failed = failed + 1
+end
+
+* check every decision and time every toggle of COMP
+let wrong = 0
 let slowest = 0
 let index = 1
 repeat 16
-  let edge = 2n + (index - 1) * 5n
+  let edge = 300n + (index - 1) * 5n
   let before = edge - 1n
   let after = edge + 1n
   let sample = edge + 2.4n
@@ -92,19 +120,19 @@ repeat 16
   let index = index + 1
 end
 
-* Supply current over ten strobes with OTA A selected
+* comparator supply current over the eight strobes with OTA A selected
 let current = 0
-meas tran current avg i(vsupply) from=2n to=52n
+meas tran current avg i(vcomparator) from=300n to=340n
 
-* Kickback at the input pins
+* kickback at the input pins
 let cm_kick = 0
 let diff_kick = 0
 let cmkick = abs(v(inap) + v(inan) - v(srcap) - v(srcan)) / 2
 let diffkick = abs(v(inap) - v(inan) - v(srcap) + v(srcan))
-meas tran cm_kick max cmkick from=2n to=82n
-meas tran diff_kick max diffkick from=2n to=82n
+meas tran cm_kick max cmkick from=300n to=380n
+meas tran diff_kick max diffkick from=300n to=380n
 
-* Estimate the input-referred noise from the pair's gm integrated over the second strobe
+* estimate the input-referred noise from the pair's gm integrated over the second strobe
 * The window runs from STROBE to the winning latch node at a tenth of VDD. The noise
 * factor 1.5 is the largest white-noise value (1 GHz) of .noise runs of one input device
 * at its integration bias at the three corners, rounded up.
@@ -114,28 +142,31 @@ let stop = -1
 let gm_area = -1
 let gm_pair = (@n.xdut.xminp.nsg13_lv_pmos[gm] + @n.xdut.xminn.nsg13_lv_pmos[gm]) / 2
 let tenth = supply / 10
-meas tran die_kelvin find v(kelvin) at=1n
-meas tran start when v(strobe)=half rise=1 from=11n to=13n
-meas tran stop when v(xdut.latchn)=tenth rise=1 from=start to=15n
+meas tran die_kelvin find v(kelvin) at=300n
+meas tran start when v(strobe)=half rise=1 from=304n to=306n
+meas tran stop when v(xdut.latchn)=tenth rise=1 from=start to=308n
 meas tran gm_area integ gm_pair from=start to=stop
 if die_kelvin < 0 | start < 0 | stop < 0 | gm_area le 0
   let failed = failed + 1
 end
 
-* Kickback while the pair integrates, before the latch takes over
+* kickback while the pair integrates, before the latch takes over
 let early_kick = 0
 meas tran early_kick max diffkick from=start to=stop
 
-if supply < 0 | failed > 0 | current = 0 | cm_kick = 0 | diff_kick = 0 | early_kick = 0
+if failed > 0 | current = 0 | cm_kick = 0 | diff_kick = 0 | early_kick = 0
   echo "comparator: a measurement failed, no figures printed"
 else
   let decision_ns = slowest / 1n
-  let current_ua = -current / 1u
+  let current_ua = current / 1u
   let cm_kick_mv = cm_kick / 1m
   let diff_kick_uv = diff_kick / 1u
   let early_kick_uv = early_kick / 1u
   let noise_uv = sqrt(4 * 1.380649e-23 * die_kelvin * 1.5 / gm_area) / 1u
   let integration_ns = (stop - start) / 1n
+  let input_cm = -1
+  meas tran input_cm find v(vocm) at=299n
+  echo "comparator: inputs on VOCM at $&input_cm V"
   echo "wrong_decisions = $&wrong"
   echo "decision_ns = $&decision_ns"
   echo "current_ua = $&current_ua"

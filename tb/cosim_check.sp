@@ -1,52 +1,99 @@
-* cal_sar co-simulation check
+cosim_check: the co-simulated calibration logic between the bias cell, the phase generator and the comparator
 
-* Supply
-vsupply vdd 0 {vdd}
+* supply, ramped so that the bias starts from rest
+vsupply vdd 0 pwl(0 0 10n {vdd})
 
-* Clock, ping-pong phase and enable
-* PP changes on the LCLK rising edge, EN and BIASOK rise at times unrelated to the clock.
-vlclk lclk 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-vpp pp 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-ven en 0 pwl(0 0 12.3n 0 12.35n {vdd})
-vbiasok biasok 0 pwl(0 0 40.7n 0 40.75n {vdd})
+* enable released at 12.3 ns, asynchronous to the clock
+ven ensrc 0 pwl(0 0 12.3n 0 12.35n {vdd})
+ren ensrc en 1k
 
-* Stand-in comparator output
-vcomp comp 0 pulse(0 {vdd} 3.5n 50p 50p 13.95n 34n)
+* clock, ping-pong phase and pointer into the phase generator, 1 kOhm and 50 ps edges
+vclk clksrc 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+vpp ppsrc 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
+vptr0 ptr0src 0 pulse({vdd} 0 5n 50p 50p 19.95n 25n)
+vptr1 ptr1src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 25n)
+vptr2 ptr2src 0 pulse(0 {vdd} 10n 50p 50p 4.95n 25n)
+vptr3 ptr3src 0 pulse(0 {vdd} 15n 50p 50p 4.95n 25n)
+vptr4 ptr4src 0 pulse(0 {vdd} 20n 50p 50p 4.95n 25n)
+rclk clksrc clk 1k
+rpp ppsrc pp 1k
+rptr0 ptr0src ptr0 1k
+rptr1 ptr1src ptr1 1k
+rptr2 ptr2src ptr2 1k
+rptr3 ptr3src ptr3 1k
+rptr4 ptr4src ptr4 1k
 
-* Calibration logic
-asense [lclk en biasok pp comp] [lclk_d en_d biasok_d pp_d comp_d] sense
-adut [lclk_d en_d biasok_d pp_d comp_d]
+* bias cell for BIASOK and VOCM, phase generator for LCLK, PPL and STROBE
+xbias en nbias pbias biasok vcmi vcms vocm vtrh vtrl vdd 0 bias
+xpg clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en cal acq0 acq1 acq2 acq3 acq4 acqb0 acqb1 acqb2 acqb3 acqb4
++ top0 top1 top2 top3 top4 rd0 rd1 rd2 rd3 rd4 ampa rsta ampb rstb lclk ppl strobe vdd 0 phasegen
+
+* summer outputs as offset plus trim, 4 mV a code, on VOCM through 1 kOhm into the ADC sampling capacitor
+* The offsets lie half a code from a step, at 12.5 codes on A and -21.5 codes on B, so an ideal search ends at
+* codes 19 and 53 and a comparator offset under 2 mV cannot move them.
+.param lsb=4m offset_a={12.5*lsb} offset_b={-21.5*lsb} level={vdd/2}
+berra erra 0 v={offset_a} + {lsb}*(32*(v(trima5) > {level}) + 16*(v(trima4) > {level}) + 8*(v(trima3) > {level}) + 4*(v(trima2) > {level}) + 2*(v(trima1) > {level}) + 1*(v(trima0) > {level}) - 32)
+berrb errb 0 v={offset_b} + {lsb}*(32*(v(trimb5) > {level}) + 16*(v(trimb4) > {level}) + 8*(v(trimb3) > {level}) + 4*(v(trimb2) > {level}) + 2*(v(trimb1) > {level}) + 1*(v(trimb0) > {level}) - 32)
+bap srcap 0 v=v(vocm) + v(erra)/2
+ban srcan 0 v=v(vocm) - v(erra)/2
+bbp srcbp 0 v=v(vocm) + v(errb)/2
+bbn srcbn 0 v=v(vocm) - v(errb)/2
+rap srcap inap 1k
+ran srcan inan 1k
+rbp srcbp inbp 1k
+rbn srcbn inbn 1k
+cap inap 0 200f
+can inan 0 200f
+cbp inbp 0 200f
+cbn inbn 0 200f
+xcmp inap inan inbp inbn sel cal strobe comp vdd 0 comparator
+
+* calibration logic, bridged as in the top level
+asense [lclk en biasok ppl comp] [lclk_d en_d biasok_d ppl_d comp_d] sense
+adut [lclk_d en_d biasok_d ppl_d comp_d]
 + [trima5_d trima4_d trima3_d trima2_d trima1_d trima0_d trimb5_d trimb4_d trimb3_d trimb2_d trimb1_d trimb0_d cal_d sel_d done_d] cal
 adrive [trima5_d trima4_d trima3_d trima2_d trima1_d trima0_d trimb5_d trimb4_d trimb3_d trimb2_d trimb1_d trimb0_d cal_d sel_d done_d]
 + [trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 cal sel done] drive
-
 .model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model cal d_cosim simulation="$ROOT/build/cal_cosim.so" delay=150p
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p
 
-.tran 20p 660n
+* transient to just past DONE
+.tran 50p 1000n 0 0.5n uic
 
 .control
 set num_threads=1
-save lclk en biasok pp cal sel done trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 vdd
+* Keep the default trtol of 7. ngspice drops it to 1 for any XSPICE device, and the bridges here have explicit edges.
+set xtrtol=7
+save vdd en biasok cal sel done trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
+
+* run past the supply ramp, then to 10 ns after DONE
+stop when time > 100n
 run
-
-* Find the edges of the wake
-let cal_rise = -1
-let cal_fall = -1
-let sel_rise = -1
-let done_rise = -1
-let release_edge = -1
-let supply = -1
-meas tran supply find v(vdd) at=1n
+let supply = vecmax(v(vdd))
 let half = supply / 2
-meas tran release_edge when v(biasok)=half rise=1
-meas tran cal_rise when v(cal)=half rise=1
-meas tran sel_rise when v(sel)=half rise=1
-meas tran cal_fall when v(cal)=half fall=1
-meas tran done_rise when v(done)=half rise=1
+delete all
+stop when v(done) > $&half
+resume
+let tail = time[length(time)-1] + 10n
+delete all
+stop when time > $&tail
+resume
 
-* Read the final codes
+* find the edges of the wake
+let release_edge = -1
+let cal_rise = -1
+let sel_rise = -1
+let cal_fall = -1
+let done_rise = -1
+meas tran release_edge when v(biasok)=half rise=1
+meas tran cal_rise when v(cal)=half rise=1 from=release_edge
+meas tran sel_rise when v(sel)=half rise=1 from=release_edge
+meas tran cal_fall when v(cal)=half fall=1 from=cal_rise
+meas tran done_rise when v(done)=half rise=1 from=release_edge
+
+* read the final codes
+let end_time = time[length(time)-1]
 let code_a = 0
 let code_b = 0
 let weight = 32
@@ -54,8 +101,8 @@ let ok = 1
 foreach bit 5 4 3 2 1 0
   let level_a = -1
   let level_b = -1
-  meas tran level_a find v(trima$bit) at=650n
-  meas tran level_b find v(trimb$bit) at=650n
+  meas tran level_a find v(trima$bit) at=end_time
+  meas tran level_b find v(trimb$bit) at=end_time
   if level_a < 0 | level_b < 0
     let ok = 0
   end
@@ -64,8 +111,9 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-* Report cycles of 5 ns counted from BIASOK
-if supply < 0 | release_edge < 0 | cal_rise < 0 | sel_rise < 0 | cal_fall < 0 | done_rise < 0 | ok = 0
+* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL during the search,
+* DONE 6 cycles after CAL falls and within 2 + 40 + 65 + 6 cycles of BIASOK, codes 19 and 53
+if release_edge < 0 | cal_rise < 0 | sel_rise < 0 | cal_fall < 0 | done_rise < 0 | ok = 0
   echo "cosim_check: a measurement failed, no figures printed"
 else
   let cal_rise_cycles = (cal_rise - release_edge) / 5n
@@ -73,6 +121,8 @@ else
   let cal_fall_cycles = (cal_fall - release_edge) / 5n
   let done_cycles = (done_rise - release_edge) / 5n
   let refill_cycles = (done_rise - cal_fall) / 5n
+  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles + 40) + (sel_rise_cycles gt cal_fall_cycles)
+  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 113) + (code_a ne 19) + (code_b ne 53)
   echo "cal_rise_cycles = $&cal_rise_cycles"
   echo "sel_rise_cycles = $&sel_rise_cycles"
   echo "cal_fall_cycles = $&cal_fall_cycles"
@@ -80,6 +130,7 @@ else
   echo "refill_cycles = $&refill_cycles"
   echo "trima_code = $&code_a"
   echo "trimb_code = $&code_b"
+  echo "failures = $&failures"
 end
 .endc
 

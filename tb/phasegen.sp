@@ -1,7 +1,7 @@
-phase generator timing, edge order and power-down current
+phasegen: phase timing from the strobe, edge order and power-down current, loaded by the delay line and the comparator
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies, ramped in the first nanosecond so the run starts from rest
+vdd vdd 0 pwl(0 0 1n {vdd})
 vpg vdd vddpg 0
 vbit bit 0 0.35
 vtop topsrc 0 0.2
@@ -15,8 +15,8 @@ vptr1 ptr1src 0 pulse(0 {vdd} 7n 50p 50p 4.95n 25n)
 vptr2 ptr2src 0 pulse(0 {vdd} 12n 50p 50p 4.95n 25n)
 vptr3 ptr3src 0 pulse(0 {vdd} 17n 50p 50p 4.95n 25n)
 vptr4 ptr4src 0 pulse(0 {vdd} 22n 50p 50p 4.95n 25n)
-ven ensrc 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vcal calsrc 0 {vdd}
+ven ensrc 0 pwl(0 0 1n {vdd} 40n {vdd} 40.1n 0)
+vcal calsrc 0 pwl(0 0 1n {vdd})
 rclk clksrc clk 1k
 rpp ppsrc pp 1k
 rptr0 ptr0src ptr0 1k
@@ -31,22 +31,60 @@ rcal calsrc cal 1k
 xpg clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en cal acq0 acq1 acq2 acq3 acq4 acqb0 acqb1 acqb2 acqb3 acqb4
 + top0 top1 top2 top3 top4 rd0 rd1 rd2 rd3 rd4 ampa rsta ampb rstb lclk ppl strobe vddpg 0 phasegen
 
-* switch gates and wiring of four shunits per line
-.subckt ptrload acq acqb top rd bit topsrc vdd
-xna bit acq bit 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xpa bit acqb bit vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-xnt topsrc top topsrc 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xnr topsrc rd topsrc 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xwa acq 0 cparasitic c=40f
-xwb acqb 0 cparasitic c=40f
-xwt top 0 cparasitic c=20f
-xwr rd 0 cparasitic c=40f
-.ends
-xl0 acq0 acqb0 top0 rd0 bit topsrc vdd ptrload
-xl1 acq1 acqb1 top1 rd1 bit topsrc vdd ptrload
-xl2 acq2 acqb2 top2 rd2 bit topsrc vdd ptrload
-xl3 acq3 acqb3 top3 rd3 bit topsrc vdd ptrload
-xl4 acq4 acqb4 top4 rd4 bit topsrc vdd ptrload
+* delay line on the PTR lines: five slots wired as in the core, every plate switch on static levels
+xslot0
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ acq0 acqb0 top0 rd1 rd2 rd3 rd4 topsrc topsrc topsrc vdd 0 slot
+xslot1
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ acq1 acqb1 top1 rd2 rd3 rd4 rd0 topsrc topsrc topsrc vdd 0 slot
+xslot2
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ acq2 acqb2 top2 rd3 rd4 rd0 rd1 topsrc topsrc topsrc vdd 0 slot
+xslot3
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ acq3 acqb3 top3 rd4 rd0 rd1 rd2 topsrc topsrc topsrc vdd 0 slot
+xslot4
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ bit bit bit bit bit bit bit bit
++ acq4 acqb4 top4 rd0 rd1 rd2 rd3 topsrc topsrc topsrc vdd 0 slot
+.include ../spice/slot.sp
+
+* line wiring across the slots
+xwacq0 acq0 0 cparasitic c=40f
+xwacq1 acq1 0 cparasitic c=40f
+xwacq2 acq2 0 cparasitic c=40f
+xwacq3 acq3 0 cparasitic c=40f
+xwacq4 acq4 0 cparasitic c=40f
+xwacqb0 acqb0 0 cparasitic c=40f
+xwacqb1 acqb1 0 cparasitic c=40f
+xwacqb2 acqb2 0 cparasitic c=40f
+xwacqb3 acqb3 0 cparasitic c=40f
+xwacqb4 acqb4 0 cparasitic c=40f
+xwtop0 top0 0 cparasitic c=20f
+xwtop1 top1 0 cparasitic c=20f
+xwtop2 top2 0 cparasitic c=20f
+xwtop3 top3 0 cparasitic c=20f
+xwtop4 top4 0 cparasitic c=20f
+xwrd0 rd0 0 cparasitic c=40f
+xwrd1 rd1 0 cparasitic c=40f
+xwrd2 rd2 0 cparasitic c=40f
+xwrd3 rd3 0 cparasitic c=40f
+xwrd4 rd4 0 cparasitic c=40f
 
 * OTA phase switches, logic inputs and the comparator clock
 .subckt phaseload ph topsrc
@@ -59,11 +97,15 @@ xlc ampb topsrc phaseload
 xld rstb topsrc phaseload
 xwl lclk 0 cparasitic c=5f
 xwp ppl 0 cparasitic c=5f
-xsn strobe strobe 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xsp strobe strobe vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 xws strobe 0 cparasitic c=20f
 
-.tran 20p 70n
+* comparator on STROBE, its inputs 1 mV apart
+vcmp cmp 0 0.45
+vcmn cmn 0 0.449
+vcmpsupply vddcmp 0 pwl(0 0 1n {vdd})
+xcmp cmp cmn cmp cmn 0 cal strobe comp vddcmp 0 comparator
+
+.tran 50p 70n 0 0.5n uic
 
 .control
 run
@@ -77,12 +119,14 @@ let gap_min = 1
 let gap_max = 0
 let skew_max = 0
 
-* edges 1 to 5 end slot n-1 and start slot n
+* edges 1 to 5 end slot n-1 and start slot n, timed from the strobe that ends the period
 foreach n 1 2 3 4 5
+  let tclk = -1
   let te = -1
   let edge = $n + 1
   set edge = "$&edge"
-  meas tran te when v(clk)=half rise=$edge
+  meas tran tclk when v(clk)=half rise=$edge
+  meas tran te when v(strobe)=half rise=1 from=tclk to=tclk+1n
   let ko = ($n - 1) % 5
   let kn = $n % 5
   set ko = "$&ko"
@@ -97,22 +141,23 @@ foreach n 1 2 3 4 5
   let r3 = -1
   let r4 = -1
   let r5 = -1
-  meas tran t1 when v(top$ko)=half fall=1 from=te to=te+2n
-  meas tran t2 when v(acq$ko)=half fall=1 from=te to=te+2n
-  meas tran t3 when v(acqb$ko)=half rise=1 from=te to=te+2n
-  meas tran t4 when v(rd$ko)=half fall=1 from=te to=te+2n
-  meas tran r1 when v(top$kn)=half rise=1 from=te to=te+2n
-  meas tran r2 when v(acq$kn)=half rise=1 from=te to=te+2n
-  meas tran r3 when v(acqb$kn)=half fall=1 from=te to=te+2n
-  meas tran r4 when v(rd$kn)=half rise=1 from=te to=te+2n
+  meas tran t1 when v(top$ko)=half fall=1 from=te-1n to=te+2n
+  meas tran t2 when v(acq$ko)=half fall=1 from=te-1n to=te+2n
+  meas tran t3 when v(acqb$ko)=half rise=1 from=te-1n to=te+2n
+  meas tran t4 when v(rd$ko)=half fall=1 from=te-1n to=te+2n
+  meas tran r1 when v(top$kn)=half rise=1 from=te-1n to=te+2n
+  meas tran r2 when v(acq$kn)=half rise=1 from=te-1n to=te+2n
+  meas tran r3 when v(acqb$kn)=half fall=1 from=te-1n to=te+2n
+  meas tran r4 when v(rd$kn)=half rise=1 from=te-1n to=te+2n
   if $n % 2 = 0
-    meas tran t5 when v(ampb)=half fall=1 from=te to=te+2n
-    meas tran r5 when v(ampa)=half rise=1 from=te to=te+2n
+    meas tran t5 when v(ampb)=half fall=1 from=te-1n to=te+2n
+    meas tran r5 when v(ampa)=half rise=1 from=te-1n to=te+2n
   else
-    meas tran t5 when v(ampa)=half fall=1 from=te to=te+2n
-    meas tran r5 when v(ampb)=half rise=1 from=te to=te+2n
+    meas tran t5 when v(ampa)=half fall=1 from=te-1n to=te+2n
+    meas tran r5 when v(ampb)=half rise=1 from=te-1n to=te+2n
   end
-  if te < 0 or t1 < te or t2 < te or t3 < te or t4 < te or t5 < te or r1 < te or r2 < te or r3 < te or r4 < te or r5 < te
+  let early = te - 1n
+  if te < 0 or t1 < early or t2 < early or t3 < early or t4 < early or t5 < early or r1 < early or r2 < early or r3 < early or r4 < early or r5 < early
     let failed = 1
   end
   let last_fall = max(max(t2, t4), t5)
@@ -131,7 +176,7 @@ end
 let tc = -1
 let ts = -1
 meas tran tc when v(clk)=half rise=2
-meas tran ts when v(strobe)=half rise=2
+meas tran ts when v(strobe)=half rise=1 from=tc to=tc+1n
 let irun = -1
 let ioff = -1
 meas tran irun avg i(vpg) from=7n to=32n

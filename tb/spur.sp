@@ -20,31 +20,38 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 + done outap outan outbp outbn vdd vss baytap
 .include ../spice/baytap.sp
 
-* transient past DONE and 32 outputs; the record goes to scripts/spur.py
-.tran 50p 1000n uic
+* transient to the last output after DONE that the script reads; the record goes to scripts/spur.py
+.tran 50p 1100n 0 0.5n uic
 .option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
++ v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)
 .control
 * Keep the default trtol of 7. ngspice drops it to 1 for any XSPICE device, and the bridges here have explicit edges.
 set xtrtol=7
+
+* run past the supply ramp, where DONE is undefined
+stop when time > 100n
 run
-meas tran supply find v(vdd) at=11n
-let half = supply/2
-let trima = 0
-let trimb = 0
-let weight = 32
-foreach bit 5 4 3 2 1 0
-  meas tran level_a find v(xdut.trima$bit) at=990n
-  meas tran level_b find v(xdut.trimb$bit) at=990n
-  let trima = trima + weight*(level_a gt half)
-  let trimb = trimb + weight*(level_b gt half)
-  let weight = weight/2
-end
-print trima trimb
-linearize v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
+let half = vecmax(v(vdd))/2
+
+* run to DONE, then to the 32nd output after it
+* The script's window starts in the second period after DONE, and its last output is held 172.5 ns after DONE at most.
+delete all
+stop when v(done) > $&half
+resume
+let tail = time[length(time)-1] + 175n
+delete all
+stop when time > $&tail
+resume
+
+* write the record
+* Write the points as simulated, because linearize pads a stopped run with zeros up to the end of .tran.
 set wr_singlescale
 set wr_vecnames
 wrdata spur.dat v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
++ v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
++ v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
++ v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)
 .endc

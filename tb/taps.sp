@@ -17,13 +17,13 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 .include ../spice/core.sp
 
 * transient, held ADC samples written for the weight extraction
-.tran 50p {tstop} uic
+.tran 50p {tstop} 0 0.5n uic
 .option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(adcap) v(adcan) v(adcbp) v(adcbn) v(vdd) i(vdd)
 .control
 run
 let supply_w = -v(vdd)*i(vdd)
-meas tran power_w avg supply_w from=400n to=1100n
+meas tran power_w avg supply_w from=250n to=750n
 let power_mw = power_w*1000
 print power_mw
 linearize v(adcap) v(adcan) v(adcbp) v(adcbn)

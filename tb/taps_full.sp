@@ -19,9 +19,9 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 .include ../spice/core.sp
 
 * transient, held ADC samples written for the weight extraction
-.tran 50p {tstop} uic
+.tran 50p {tstop} 0 0.5n uic
 .option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
-.save v(adcap) v(adcan) v(adcbp) v(adcbn) i(vdd)
+.save v(adcap) v(adcan) v(adcbp) v(adcbn)
 .control
 run
 linearize v(adcap) v(adcan) v(adcbp) v(adcbn)

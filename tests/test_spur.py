@@ -2,72 +2,166 @@ import numpy as np
 import pytest
 
 import spur
+from wake import Record
 from weights import MeasurementError
 
 T = spur.PERIOD_NS * 1e-9
+CAL_PERIOD = 11
 
 
-def record(offset_a=0.004, offset_b=-0.006, amplitude=0.2, cal_ns=52.0, done_ns=600.0, periods=160, vdd=1.2):
-    """Held ADC samples of two OTAs with offsets, a 3 fs/32 signal after DONE, and CAL and DONE edges.
+def trials(offset, step, first):
+    """Trial codes of an ideal search from the given reset period on, as the logic spaces them.
 
-    The supply ramps up first with DONE and CAL at half of it, as an undefined logic output does."""
-    rows = [(time * 1e-9, vdd * time / 4, 0, 0, 0, 0, vdd * time / 8, vdd * time / 8) for time in (0.0, 1.0, 2.0, 3.0)]
+    A code is held for 4 periods, and for 8 at the last two bits, whose decisions take three strobes."""
+    code, path, period = 32, [], first
+    for bit in range(5, -1, -1):
+        path.append((period, code))
+        period += 8 if bit <= 1 else 4
+        if offset + step * (code - 32) > 0:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    if code != path[-1][1]:
+        path.append((period, code))
+    return path
+
+
+def code_at(path, period):
+    return [code for start, code in path if start <= period][-1] if period >= path[0][0] else 32
+
+
+def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, amplitude=0.2, done_ns=600.0,
+           periods=None, vdd=1.2, step_a=0.0031, step_b=0.0035, vtrh=0.7, vtrl=0.59, vocm=0.45, dip=None, slots=None):
+    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a 3 fs/32 signal after DONE.
+
+    The offsets hold during the wait and the search, the residuals after the search, and slots adds an offset of
+    its own to each slot phase during the search. A dip (start, stop, depth in V) pulls VTRL and VOCM down over
+    those periods. The supply ramps up first with DONE and CAL at half of it, as an
+    undefined logic output does."""
+    residual_a = offset_a if residual_a is None else residual_a
+    residual_b = offset_b if residual_b is None else residual_b
+    done_period = int(np.ceil(done_ns / spur.PERIOD_NS))
+    periods = periods or done_period + spur.RECORD + 4
+    path_a = trials(offset_a, step_a, CAL_PERIOD + 42)
+    path_b = trials(offset_b, step_b, CAL_PERIOD + 85)
+    cal_fall = (CAL_PERIOD + 130) * T + 2.6e-9
+    rows = [(time * 1e-9, vdd * time / 4) + (0,) * 4 + (vdd * time / 8,) * 2 + (0,) * 12 + (vtrh, vtrl, vocm)
+            for time in (0.0, 1.0, 2.0, 3.0)]
     for period in range(periods):
         time = (period + 1) * T + spur.HOLD_NS * 1e-9
+        code_a, code_b = code_at(path_a, period), code_at(path_b, period)
+        if time < cal_fall:
+            slot = slots[period % 5] if slots and period > CAL_PERIOD + 40 else 0.0
+            offsets = (offset_a + step_a * (code_a - 32) + slot, offset_b + step_b * (code_b - 32) + slot)
+        else:
+            offsets = (residual_a, residual_b)
         signal = amplitude * np.cos(2 * np.pi * 3 / 32 * period + 0.3) if time > done_ns * 1e-9 else 0.0
-        y = signal + (offset_a if period % 2 == 0 else offset_b)
+        y = signal + offsets[period % 2]
         a = y if period % 2 == 0 else 0.1
         b = y if period % 2 else -0.1
+        low = dip[2] if dip and dip[0] <= period < dip[1] else 0.0
+        bits = [vdd * ((code >> bit) & 1) for code in (code_a, code_b) for bit in range(5, -1, -1)]
         for shift in (-1e-9, 0.0, 1e-9):
             at = time + shift
-            rows.append((at, vdd, 0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2,
-                         vdd * (at > cal_ns * 1e-9), vdd * (at > done_ns * 1e-9)))
-    return np.array(rows)
+            cal = vdd * ((CAL_PERIOD + 0.5) * T < at < cal_fall)
+            rows.append((at, vdd, 0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2, cal, vdd * (at > done_ns * 1e-9))
+                        + tuple(bits) + (vtrh, vtrl - low, vocm - low))
+    return Record(np.array(rows), spur.COLUMNS)
 
 
 def test_offset_difference_sets_both_tones():
-    table = record(offset_a=0.004, offset_b=-0.006, done_ns=400)
+    table = record(offset_a=0.004, offset_b=-0.006, done_ns=902.6)
     expected = 20 * np.log10(0.005 / 0.2)
     assert spur.before(table) == pytest.approx(expected, abs=0.01)
     tone, swing = spur.after(table)
-    assert tone == pytest.approx(20 * np.log10(0.005 / 0.2), abs=0.01)
+    assert tone == pytest.approx(expected, abs=0.01)
     assert swing == pytest.approx(0.4, rel=1e-6)
 
 
 def test_a_factor_of_two_in_the_offset_is_six_db():
-    small = spur.after(record(offset_a=0.002, offset_b=0.0, done_ns=400))[0]
-    large = spur.after(record(offset_a=0.004, offset_b=0.0, done_ns=400))[0]
+    small = spur.after(record(residual_a=0.002, residual_b=0.0, done_ns=902.6))[0]
+    large = spur.after(record(residual_a=0.004, residual_b=0.0, done_ns=902.6))[0]
     assert large - small == pytest.approx(6.02, abs=0.01)
 
 
 def test_equal_offsets_leave_no_tone():
-    assert spur.after(record(offset_a=0.003, offset_b=0.003, done_ns=400))[0] < -150
+    assert spur.after(record(residual_a=0.003, residual_b=0.003, done_ns=902.6))[0] < -150
 
 
 @pytest.mark.parametrize("a, b", [(0.01, 0.002), (0.002, 0.01)])
 def test_offsets_in_both_orders(a, b):
-    assert spur.before(record(offset_a=a, offset_b=b, done_ns=400)) == pytest.approx(20 * np.log10(0.004 / 0.2), abs=0.01)
+    assert spur.before(record(offset_a=a, offset_b=b, done_ns=902.6)) == pytest.approx(20 * np.log10(0.004 / 0.2), abs=0.01)
 
 
-def test_window_follows_done():
-    early = record(offset_a=0.01, offset_b=0.0, done_ns=400)
-    assert spur.after(early)[1] == pytest.approx(0.4, rel=1e-6)
+@pytest.mark.parametrize("done_ns", [902.6, 1013.7])
+def test_window_follows_done(done_ns):
+    # Mark the outputs just outside the 32 after DONE, so a window off by one period moves the tone by dBs
+    table = record(residual_a=0.003, residual_b=-0.001, done_ns=done_ns)
+    first, last = spur.window(table)
+    assert first == int(np.ceil(done_ns / spur.PERIOD_NS)) + 1
+    rows = table.table.copy()
+    for period in (first - 1, last + 1):
+        held = ((period + 1) * spur.PERIOD_NS + spur.HOLD_NS) * 1e-9
+        near = np.abs(rows[:, 0] - held) < 1.5e-9
+        pair = (2, 3) if period % 2 == 0 else (4, 5)
+        rows[near, pair[0]] += 0.02
+        rows[near, pair[1]] -= 0.02
+    tone, swing = spur.after(Record(rows, spur.COLUMNS))
+    assert tone == pytest.approx(20 * np.log10(0.002 / 0.2), abs=0.01)
+    assert swing == pytest.approx(0.4, rel=1e-6)
 
 
 def test_supply_ramp_is_not_an_edge():
-    table = record(done_ns=400, cal_ns=52)
-    assert spur.rise(table, 6) == pytest.approx(52e-9, abs=1.1e-9)
-    assert spur.rise(table, 7) == pytest.approx(400e-9, abs=1.1e-9)
+    table = record(done_ns=902.6)
+    assert spur.crossing(table, "v(xdut.cal)") == pytest.approx((CAL_PERIOD + 0.5) * T, abs=1.1e-9)
+    assert spur.crossing(table, "v(done)") == pytest.approx(902.6e-9, abs=1.1e-9)
 
 
 def test_no_done_fails():
     with pytest.raises(MeasurementError):
-        spur.after(record(done_ns=5000))
+        spur.after(record(done_ns=5000, periods=300))
 
 
 def test_record_ending_too_soon_fails():
     with pytest.raises(MeasurementError):
-        spur.after(record(done_ns=700, periods=150))
+        spur.after(record(done_ns=902.6, periods=200))
+
+
+@pytest.mark.parametrize("step_a, step_b", [(0.0031, 0.0038), (0.0038, 0.0031)])
+def test_steps_and_final_codes(step_a, step_b):
+    # Each slot phase holds its own offset, which a step taken from any two outputs would carry
+    table = record(offset_a=0.0237, offset_b=-0.0411, step_a=step_a, step_b=step_b, done_ns=902.6,
+                   slots=(0.0004, -0.0003, 0.0002, 0.0, -0.0005))
+    found = spur.steps(table)
+    assert found["a"][0] == pytest.approx(step_a, rel=1e-9)
+    assert found["b"][0] == pytest.approx(step_b, rel=1e-9)
+    assert found["a"][1] == trials(0.0237, step_a, 0)[-1][1]
+    assert found["b"][1] == trials(-0.0411, step_b, 0)[-1][1]
+    assert found["a"][1] < 32 < found["b"][1]
+
+
+def test_a_search_cut_short_fails():
+    table = record(done_ns=902.6)
+    rows = table.table
+    bits = slice(8, 14)
+    late = rows[:, 0] > (CAL_PERIOD + 60) * T
+    rows[late, bits] = rows[np.nonzero(late)[0][0] - 1, bits]
+    with pytest.raises(MeasurementError):
+        spur.steps(table)
+
+
+def test_references_over_the_search_only():
+    # A deeper dip before the end of the wait is left out; the one inside the search is seen.
+    table = record(done_ns=902.6, dip=(CAL_PERIOD + 60, CAL_PERIOD + 70, 0.01))
+    rows = table.table
+    early = (rows[:, 0] > (CAL_PERIOD + 10) * T) & (rows[:, 0] < (CAL_PERIOD + 20) * T)
+    rows[early, -2] -= 0.05
+    rows[early, -1] -= 0.05
+    span_min, span_max, common_min, common_max = spur.references(table)
+    assert span_min == pytest.approx(0.11, abs=1e-9)
+    assert span_max == pytest.approx(0.12, abs=1e-9)
+    assert common_min == pytest.approx(0.44, abs=1e-9)
+    assert common_max == pytest.approx(0.45, abs=1e-9)
 
 
 def write(path, table, header=" ".join(spur.COLUMNS)):
@@ -77,15 +171,26 @@ def write(path, table, header=" ".join(spur.COLUMNS)):
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasurementError):
         spur.read_table(tmp_path / "spur.dat")
-    write(tmp_path / "spur.dat", record())
+    write(tmp_path / "spur.dat", record(done_ns=902.6).table)
     (tmp_path / "spur.dat").write_text((tmp_path / "spur.dat").read_text().replace("e-", "#-", 5))
+    with pytest.raises(MeasurementError):
+        spur.read_table(tmp_path / "spur.dat")
+    write(tmp_path / "spur.dat", record(done_ns=902.6).table, header=" ".join(spur.COLUMNS[:-1]))
     with pytest.raises(MeasurementError):
         spur.read_table(tmp_path / "spur.dat")
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    write(tmp_path / "spur.dat", record(done_ns=400))
+    write(tmp_path / "spur.dat", record(done_ns=902.6).table)
     assert spur.main(["spur.py", str(tmp_path / "spur.dat")]) == 0
     out = capsys.readouterr().out
     assert "cal_dbc = -32.04" in out
     assert "before_dbc = -32.04" in out
+    assert "step_a_mv = 3.1" in out
+    assert "step_b_mv = 3.5" in out
+    assert "trim_span_min_mv = 110" in out
+    assert "vocm_max_v = 0.45" in out
+
+
+def test_main_fails_on_a_missing_file(tmp_path):
+    assert spur.main(["spur.py", str(tmp_path / "spur.dat")]) == 1

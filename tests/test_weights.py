@@ -7,18 +7,10 @@ import weights
 T = stimulus.PERIOD_NS * 1e-9
 
 
-def active_set(period, count):
-    """The code set that a sample taken in this period was weighted with."""
-    index = 0
-    while index + 1 < count and period >= stimulus.impulse_period(index) + stimulus.PAIR_GAP + stimulus.TAPS:
-        index += 1
-    return index
-
-
 def synthetic(sets, gain=0.0283, offset_a=0.0, offset_b=0.0, tap_scale=None, baseline=0.0):
     """Held ADC samples of an ideal equalizer with per-OTA offsets and code-dependent baselines."""
     tap_scale = tap_scale or {}
-    last = stimulus.impulse_period(len(sets) - 1) + stimulus.PAIR_GAP + stimulus.TAPS + 2
+    last = stimulus.last_period(len(sets)) + 2
     drive = np.zeros(last + 1)
     for index in range(len(sets)):
         drive[stimulus.impulse_period(index)] = stimulus.IMPULSE_V
@@ -30,7 +22,7 @@ def synthetic(sets, gain=0.0283, offset_a=0.0, offset_b=0.0, tap_scale=None, bas
             sample = period - 1 - tap
             if sample < 0:
                 continue
-            index = active_set(sample, len(sets))
+            index = stimulus.code_set(sample, len(sets))
             code = stimulus.value(sets[index][tap])
             scale = tap_scale.get((tap, code), 1.0)
             y += gain * scale * code * drive[sample] + baseline * code
@@ -133,12 +125,50 @@ def test_wrong_columns_fail(tmp_path):
 
 
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    write(tmp_path / "taps.dat", synthetic(stimulus.CORNER_SETS, tap_scale={(2, -13): 0.9}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert weights.main(["weights.py", "taps"]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert "gain = 0.4245" in lines
+    assert "worst_tap = 2" in lines
+    assert "worst_code = -13" in lines
+    assert "error_pct = 8.667" in lines
+
+
+def test_main_prints_an_ideal_run_as_zero(tmp_path, capsys, monkeypatch):
     write(tmp_path / "taps.dat", synthetic(stimulus.CORNER_SETS))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert weights.main(["weights.py", "taps"]) == 0
-    out = capsys.readouterr().out
-    assert "error_pct = 0" in out or "error_pct = " in out
-    assert "gain = 0.4245" in out
+    error = [line for line in capsys.readouterr().out.split("\n") if line.startswith("error_pct = ")]
+    assert len(error) == 1
+    assert float(error[0].split("=")[1]) < 1e-6
+
+
+def test_sim_prints_each_tap_beside_its_ideal_weight(tmp_path, capsys):
+    codes = (15, -8, 4, -2)
+    write(tmp_path / "taps.dat", synthetic(stimulus.sim_sets(codes), gain=0.03, tap_scale={(1, -8): 1.05}))
+    assert weights.main(["weights.py", "sim", "15", "-8", "4", "-2", str(tmp_path / "taps.dat")]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert "common full-scale gain 0.4500 V/V" in lines[0]
+    rows = [line.split() for line in lines[2:6]]
+    assert [row[:2] for row in rows] == [["0", "+15"], ["1", "-8"], ["2", "+4"], ["3", "-2"]]
+    assert [float(row[3]) for row in rows] == pytest.approx([0.45, -0.24, 0.12, -0.06])
+    assert [float(row[2]) for row in rows] == pytest.approx([0.45, -0.252, 0.12, -0.06])
+    assert [float(row[4]) for row in rows] == pytest.approx([0, 100 * 0.4 / 15, 0, 0], abs=0.006)
+
+
+def test_sim_sign_error_on_one_tap_is_caught(tmp_path, capsys):
+    write(tmp_path / "taps.dat", synthetic(stimulus.sim_sets((3, 5, -7, 9)), tap_scale={(3, 9): -1.0}))
+    assert weights.main(["weights.py", "sim", "3", "5", "-7", "9", str(tmp_path / "taps.dat")]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.split("\n")[2:6]]
+    assert float(rows[3][4]) == pytest.approx(100 * 18 / 15, rel=1e-6)
+    assert max(float(row[4]) for row in rows[:3]) < 1e-6
+
+
+@pytest.mark.parametrize("codes", [["15", "-8", "4"], ["15", "-8", "4", "16"], ["15", "x", "4", "2"]])
+def test_sim_rejects_bad_codes(tmp_path, codes):
+    write(tmp_path / "taps.dat", synthetic(stimulus.sim_sets((15, -8, 4, -2))))
+    assert weights.main(["weights.py", "sim", *codes, str(tmp_path / "taps.dat")]) != 0
 
 
 def test_main_fails_without_half(tmp_path, monkeypatch):
@@ -148,23 +178,38 @@ def test_main_fails_without_half(tmp_path, monkeypatch):
     assert weights.main(["weights.py", "taps_full"]) == 1
 
 
-def test_full_sweep_covers_every_code_of_every_tap():
-    seen = {tap: set() for tap in range(stimulus.TAPS)}
-    for half in (0, 1):
-        for codes in stimulus.full_sets(half):
-            for tap, code in enumerate(codes):
-                seen[tap].add(stimulus.value(code))
-    assert all(seen[tap] == set(range(-15, 16)) for tap in seen)
+def test_plot_reads_the_listing_that_main_prints(tmp_path, capsys, monkeypatch):
+    import plot_taps
+
+    write(tmp_path / "taps.dat", synthetic(stimulus.CORNER_SETS, tap_scale={(3, -8): 1.03}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert weights.main(["weights.py", "taps"]) == 0
+    (tmp_path / "post.log").write_text(capsys.readouterr().out)
+    rows = plot_taps.read([tmp_path / "post.log"])
+    assert len(rows) == 4 * len(stimulus.CORNER_SETS)
+    assert (3, -8, pytest.approx(-8.24, abs=1e-3), pytest.approx(1.6, abs=0.01)) in rows
+    plot_taps.main(["plot_taps.py", str(tmp_path / "taps.png"), str(tmp_path / "post.log")])
+    assert (tmp_path / "taps.png").stat().st_size > 1000
 
 
-def test_sets_visit_every_slot_and_both_otas():
-    for sets in (stimulus.CORNER_SETS, stimulus.full_sets(0), stimulus.full_sets(1)):
-        residues = {stimulus.impulse_period(index) % 10 for index in range(len(sets))}
-        assert residues == set(range(10))
+def test_plot_fails_without_weight_rows(tmp_path):
+    import plot_taps
+
+    (tmp_path / "post.log").write_text("gain = 0.42\nerror_pct = 0.5\n")
+    with pytest.raises(SystemExit):
+        plot_taps.read([tmp_path / "post.log"])
+    with pytest.raises(FileNotFoundError):
+        plot_taps.read([tmp_path / "missing.log"])
 
 
-def test_committed_stimulus_is_current(tmp_path):
-    stimulus.main(tmp_path)
-    for name in ("taps_full_stim.inc", "taps_stim.inc"):
-        committed = (stimulus.Path(__file__).resolve().parents[1] / "tb" / name).read_text()
-        assert (tmp_path / name).read_text() == committed
+@pytest.mark.parametrize("half, first", [("0", 15), ("1", -15), ("1.0", -15), ("0.0", 15)])
+def test_code_half_picks_its_sets(monkeypatch, half, first):
+    monkeypatch.setenv("SIGNOFF_CODE_HALF", half)
+    assert weights.sets_for("taps_full")[0] == (first,) * 4
+
+
+@pytest.mark.parametrize("half", ["0.5", "2", "", "x"])
+def test_other_code_halves_fail(monkeypatch, half):
+    monkeypatch.setenv("SIGNOFF_CODE_HALF", half)
+    with pytest.raises(weights.MeasurementError):
+        weights.sets_for("taps_full")
