@@ -54,3 +54,19 @@ At ss_cold the tap weights of the first code set, 300 ns after EN, are half thos
 Spur script read the supply ramp as an edge
 -------------------------------------------
 The first spur runs reported -31 dBc at tt with 90 mVpp of signal, because the script took the supply ramp at the start of the record for DONE's rising edge and analysed the start-up. The script now looks for edges only once the supply is up and the signal is low, and a test with a ramped record covers it. The same runs analysed again give -44 to -61 dBc with 380 to 400 mVpp.
+
+Output common mode lost at ss_cold
+----------------------------------
+In the first circuit, tap_error read 138 %FS and spur_cal -32.9 dBc at ss_cold. The CMFB refreshed its sense capacitors in reset through a transmission gate at about 0.48 V into the gate of the whole PMOS output source, 37 kOhm against about 1 pF at ss_cold, with a sense divider of 0.12. The output common mode fell to 0 V and climbed for a microsecond, so every code set of the taps run saw a different gain. The CMFB is now a two-phase switched-capacitor loop (cells/cmfb.sch) that steers a third of the output current, and a transmission gate shorts the outputs in reset, so no switch carries DC current from VOCM into the outputs. The full-scale impulse response of `make sim` at ss_cold now gives taps of 0.4234 to 0.4252, within 0.4 % of each other.
+
+References dragged by the summers
+---------------------------------
+VOCM, VCMI, VCMS, VICM and the trim pair were taps of one 10.9 kOhm ladder. The output reset switches drew DC current from VOCM while the common mode was wrong, and the tap sagged to 0.08 V, taking the other taps with it. Each reference now has its own gated rppd string with MIM decoupling, and VICM comes from the input pair's own 50 kOhm resistors. The first VOCM string gave 0.355 VDD against the 0.379 it was drawn for, because its 2 um gate switch was a tenth of the string. The gate switches are now 8 um and the legs were re-ratioed for 0.375 VDD.
+
+A switched-capacitor CMFB has no operating point
+------------------------------------------------
+The first runs of the new summer gave settling errors of 2.5 to 4.7 % at tt and ff_hot in a deck that started from its operating point. The sense and refresh capacitors float in a DC solution, so the loop started from an arbitrary charge and had not converged after three periods. Every bench of the summer now starts from rest with the supply ramp and runs at least 200 ns of normal operation before it measures.
+
+Settling with the product's own bias
+------------------------------------
+With the bias cell in place of ideal 10 uA sources, the first circuit's summer settled to 1.62 % at ss_cold, and the new one to 0.67 % at ss_cold and 1.12 % at ff_hot (block decks with the bias cell and ideal phases, 400 ns from rest). At ff_hot the amplify phase starts with a 33 mV common-mode kick from the summing node's charge, and with 35 dB of OTA gain the differential output follows the common mode as it relaxes. At ss_cold the output was simply slow, because the bias gives 6.7 uA there. These attempts did not help: steering half of the output current from CMC (1.28 % at ff_hot), a larger sense capacitor (1.09 %), longer cascodes (1.35 to 1.57 %) and a wider NMOS cascode (1.5 % at ss_cold). VOCM had a narrow window, since ss_cold wanted 0.40 V or less and ff_hot 0.50 V or more. Two changes brought every corner inside the row. The PMOS cascode bias diode became 1/2 um, so the output sources keep their Vds at ss_cold, and the PBIAS copy in the bias cell became 1.3 times the unit, so the OTA tail carries 1.3 times more current. The same decks then gave 0.42, 0.29 and 0.69 % at tt, ss_cold and ff_hot.

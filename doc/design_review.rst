@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, and a second review of the plan added two cases. Each finding below is a failing case that was worked out on paper, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, and a review of the first circuit's netlists and benches added ten. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,54 +19,177 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Calibration decides on strobes that end the searched OTA's reset period, so its trim runs to a rail and the fs/2 tone reaches about -11 dBc.
      - serious
      - cal_sar reads PP and decides only on the strobe that ends the searched OTA's amplify period, COMP is registered on the falling edge, SEL drives the comparator mux.
-     - wake and spur release EN in opposite PP phases; the logic bench (tb/cal_sar_tb.sv, row logic_bench) checks the PP parity of every decision for both EN phases.
+     - wake and spur release EN in opposite PP phases; the logic bench (row logic_bench) checks the PP parity of every decision for both EN phases, and the planted fault tests/faults/pp_parity.patch must fail it.
    * - 2
      - The spur budget counted one LSB where a whole final step plus decision noise applies, -36.7 dBc at ff_hot.
      - serious
      - Trim span set at 1.08 V, DNL at most 0.2 LSB over codes 24 to 40, comparator noise at most 0.15 mV rms, majority of three strobes for the last two decisions.
-     - spur prints each OTA's final code; the step and the model's yield over 10,000 calibrations are listed in signoff/pending.
+     - trim (span, LSB and DNL at every corner), comparator (noise), spur (final codes and trim step); the model's yield over 10,000 calibrations is listed in signoff/pending.
    * - 3
      - Impulse pairs an odd number of periods apart are read by different OTAs, and half the offset difference stays in the weight.
      - serious
      - Both halves of a pair are 10 periods apart, so they use the same slot and the same OTA.
-     - tests/test_weights.py (unequal OTA offsets and code-dependent baselines cancel), taps_full and taps.
+     - tests/test_weights.py (unequal OTA offsets cancel), tests/test_stimulus.py (pair spacing in the committed stimulus), taps_full and taps.
    * - 4
      - A fixed 80-cycle wait leaves no window for the offset before calibration, and input data or stale samples reach the comparator and the output.
      - serious
      - The logic leaves reset on BIASOK, raises CAL at once (followers on VICM), waits 40 cycles and raises DONE 6 cycles after CAL falls.
-     - wake with a full-scale input toggling at fs/2 during calibration; spur takes the tone before calibration from the end of the wait.
+     - wake, with an input that toggles through calibration and a non-zero output; spur takes the tone before calibration from the end of the wait.
    * - 5
      - A free-running logic clock in power-down costs about 145 uA in silicon while the co-simulated logic draws nothing.
      - serious
      - CLK is gated with EN in a static gate at the pin, and the gated clock feeds the logic.
-     - idle, with CLK, PP and PTR running and EN low, prints the supply current and the swing left on LCLK and a slot drive.
+     - idle, with CLK, PP and PTR running and EN low, prints the current and the swing left on LCLK and a slot drive.
    * - 6
      - VDD ramps with EN high: flops power up at random, DONE reads high and the trims start apart.
      - serious
      - Reset while EN or BIASOK is low, released through a two-flop synchronizer on LCLK; unused states return to reset.
-     - startup includes a supply ramp with EN high and prints BIASOK's rise; the Icarus reset test (tb/cal_sar_reset.sv, row logic_reset) fails on any unknown output.
+     - startup (supply ramp with EN high, BIASOK's rise); the Icarus reset test (row logic_reset).
    * - 7
      - A long PMOS input pair at 0.35 V loads the summing node, beta falls to about 0.1 and settling misses by 7 %.
      - serious
      - VCMI is 0.20 V with a short PMOS pair in its own n-well tied to its source.
-     - settle and loop at every corner.
+     - settle and loop at every corner, and the crossing runs.
    * - 8
      - The whole-circuit runs do not fit CI's time.
      - serious
      - Tap benches run without a wake, taps_full is split by code_half, the tone before calibration comes from the spur run.
-     - The README records each bench's CPU time at tt and the CPU minutes per simulated microsecond.
+     - The README records each bench's CPU time, the sum over CI and the CPU minutes per simulated microsecond.
    * - 9
      - A 60 fF trim array would need MIM units smaller than the kit allows.
      - moderate
      - 2.1 fF units between a level pair about 112 mV apart, 132 fF a side, counted in beta.
-     - The trim block's span, LSB and DNL bench is listed in signoff/pending.
-   * - 10
+     - trim, at every corner (row trim_span).
+   * - C1
      - Impulses on a 10-period grid are all sampled by one slot and read by one OTA, so a bit-line swap in another slot passes both tap rows.
      - serious
-     - Successive code sets start 17 periods apart (prime to 10), so the sets of each run visit all five slots with both OTAs, and the codes rotate so that every tap sees every code.
-     - tests/test_weights.py checks that the schedules visit every slot and OTA phase and that every code of every tap is swept; taps and taps_full.
-   * - 11
+     - Successive code sets are placed so that the sets of each run visit all five slots with both OTAs, and the codes rotate so that every tap sees every code.
+     - tests/test_weights.py and tests/test_stimulus.py check slot and OTA coverage and that every code of every tap is swept; taps and taps_full.
+   * - C2
      - PTR and PP still toggle the switch drivers in power-down, about 0.4 mA against 10 uA, while a bench that holds them still passes.
      - serious
      - phasegen gates CLK, PP and every PTR line with EN at its pin, so every switch is open and every driver static with EN low.
      - idle runs CLK, PP and PTR at their normal rates with EN low.
+
+Faults of the plan found in the first circuit, and the review of their fix
+---------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The CMFB refreshed in reset through a mid-rail transmission gate into the whole PMOS source gate: 37 kOhm against about 1 pF at ss_cold and a sense divider of 0.12, so the output common mode takes a microsecond and tap_error reads 138 %FS.
+     - serious
+     - Two-phase switched-capacitor CMFB (cells/cmfb.sch): 20 Cu sense and 10 Cu refresh capacitors a side, refresh in amplify from VOCM and the replica level CMR, sharing in reset. CMC steers a third of the output current (32 of 96 um), so the divider is 0.44.
+     - settle prints the output common mode's error from VOCM 200 ns after EN at every corner; taps at every corner.
+   * - 11
+     - VOCM, VCMI and the trim pair share one 10.9 kOhm ladder, so the summers' switching drags VOCM to 0.06 V and VCMI to 0.04 V at ss_cold.
+     - serious
+     - Each of VCMI, VCMS, VOCM and the trim pair has its own gated rppd string and MIM decoupling (cells/bias.sch). No reference carries DC current into a block.
+     - startup, with the whole core switching on the references, prints each reference's 1 % settling and its error at BIASOK; spur prints VTRH - VTRL and VOCM during the search.
+   * - 12
+     - A wake figure taken from DONE alone is met while the output is still settling at ss_cold.
+     - serious
+     - Ready is the later of DONE and the output's last exit from a 1 %FS band of its final value.
+     - wake (scripts/wake.py and its tests).
+   * - 13
+     - VICM follows VDD, 115 mV away from the link's common mode at the corners.
+     - moderate
+     - VICM is the midpoint of two 50 kOhm rppd resistors from INP and INN (cells/inbuf.sch), with 1.4 pF, 34 ns.
+     - inbuf prints the follower level with CAL high and low at every corner (rows follower_common_mode and follower_cal_common_mode).
+   * - 14
+     - With no DC path from VOCM into the outputs, gates tied to VCMI leave the OTA open loop for the whole reset.
+     - serious
+     - Gates to VCMI and a 10/20 um transmission gate (0.55 kOhm at 0.4 V on ss_cold) shorting OUTP to OUTN; the CMFB alone sets the common mode.
+     - settle and loop (reset configuration) at every corner; spur's tone before calibration.
+   * - 15
+     - Two stacked NMOS diodes for VICM spread 0.76 to 1.02 V over the corners.
+     - serious
+     - VICM from the input pair's own resistors, as in item 13.
+     - inbuf at every corner and at the crossings.
+   * - 16
+     - A 1/2 um CMFB switch has 115 kOhm at 0.55 V on ss_cold, 4.6 ns with 40 fF.
+     - moderate
+     - 5/10 um gates: 14 kOhm at the worst level between 0.35 and 0.60 V on ss_cold, 0.72 ns with the 51 fF refresh capacitor. Cr/Cs is 1/2.
+     - settle at ss_cold; the switch resistance sweep is recorded in doc/design_failures.rst.
+   * - 17
+     - The power-down budget was already exceeded before the new reference strings.
+     - moderate
+     - Every reference string is gated off with EN. idle prints the current of each block and adds the logic's leakage as an estimate bounded from the slow library.
+     - idle.
+   * - 18
+     - No on-chip comparison exists for a reference's final level.
+     - moderate
+     - BIASOK rises on the core current plus a delay, and every reference settles well inside that delay.
+     - startup prints each reference's error at BIASOK beside its 1 % settling time.
+
+Review of the first circuit
+---------------------------
+
+A review of the first circuit's netlists and benches, with short block decks at tt, ss_cold and ff_hot, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The CMFB refresh gate passes CMR at mid-rail, 37 kOhm into 1 pF at ss_cold, so the output common mode falls to 0 V and climbs for a microsecond; this is the cause of tap_error 138 %FS and spur_cal -32.9 dBc at ss_cold.
+     - serious
+     - As item 10, with the OTA tail raised 1.3 times and the PMOS cascode bias lowered so that settling holds at every corner with the product's own bias.
+     - settle (error and output common mode 200 ns after EN), taps and spur at every corner.
+   * - R2
+     - One ladder carries every reference, and summer switching drags VOCM and VCMI and shrinks the trim pair during the search.
+     - serious
+     - As item 11.
+     - startup with its real loads; spur prints the trim pair and VOCM during the search.
+   * - R3
+     - wake.ready_ns was DONE minus EN, with an ideal output of zero.
+     - serious
+     - As item 12, with codes 15, -8, 4, -2, an input toggling through calibration, and the run void unless the last two 50 ns patterns agree within 1 mV.
+     - wake, tests/test_wake.py.
+   * - R4
+     - settle, loop and noise biased the summer with ideal currents, ideal ladder levels and ideal phases; startup left the ladder unloaded.
+     - serious
+     - Every block bench drives its block from the product's bias cell, references and phasegen.
+     - settle, loop, noise, startup and trim at every corner.
+   * - R5
+     - The stimulus generator wrote PWL times with four significant digits, so every time past 1000 ns rounded to a whole nanosecond.
+     - serious
+     - Times are written to 0.1 ps, and the committed stimulus files are parsed by tests.
+     - tests/test_stimulus.py (times strictly rising, edges where the schedule puts them).
+   * - R6
+     - VICM was a ladder tap, the offset nulled about 115 mV from the follower's operating level.
+     - moderate
+     - As item 13.
+     - inbuf.
+   * - R7
+     - Tests that could not fail, pytest's exit 5 accepted, and failure counts printed but read by no row, so signoff never ran those benches.
+     - moderate
+     - Every test can fail, `make check` needs pytest's exit 0, and every printed failure count has a row of the project's own.
+     - pytest; rows comparator_decisions, cosim_failures, logic_unused_states and the block rows in signoff/baytap.toml.
+   * - R8
+     - idle and power left out the logic, and idle never saw EN fall from operation.
+     - moderate
+     - idle adds the logic's leakage as an estimate, labelled as such, and runs a second case where EN falls from operation.
+     - idle.
+   * - R9
+     - CI took 420 CPU-minutes, with the largest transient step pinned at 50 ps and each taps_full half at 41 minutes.
+     - serious
+     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods.
+     - The README's table of CPU times.
+   * - R10
+     - The pending list claimed that the fault check reruns the whole clean specification.
+     - moderate
+     - The logic fault is a [[fault]] entry with fails = "spec:logic_bench", which reruns that row alone.
+     - signoff run, faults group.

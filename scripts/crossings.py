@@ -137,17 +137,22 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--table", default="doc/crossings.md")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    parser.add_argument("--benches", default=",".join(BENCHES), help="comma-separated subset of the block benches")
     args = parser.parse_args(argv)
 
     config = tomllib.loads((ROOT / args.config).read_text())
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
-    missing = [name for name in BENCHES if name not in benches or "deck" not in benches[name]]
+    chosen = [name for name in args.benches.split(",") if name]
+    unknown = [name for name in chosen if name not in BENCHES]
+    if unknown or not chosen:
+        raise CrossingError(f"unknown bench in --benches: {', '.join(unknown) or 'none given'}")
+    missing = [name for name in chosen if name not in benches or "deck" not in benches[name]]
     if missing:
         raise CrossingError(f"no deck for {', '.join(missing)} in {args.config}")
     limits = rows(args.config)
     out = ROOT / args.out
 
-    jobs = [(benches[name], crossing) for crossing in CROSSINGS for name in BENCHES]
+    jobs = [(benches[name], crossing) for crossing in CROSSINGS for name in chosen]
     print(f"running {len(jobs)} block runs on {args.jobs} workers", flush=True)
     results, errors = {}, []
     with ThreadPoolExecutor(args.jobs) as pool:

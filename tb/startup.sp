@@ -1,135 +1,139 @@
-bias start-up from supply ramp and from power-down release
+bias and reference start-up under the core's own loads
 
-* supplies and enable
-* The supply ramps with EN already high, EN then drops at 600 ns and returns at 1000 ns.
-vdd vdd 0 pwl(0 0 100n {vdd})
-vddl vddl 0 pwl(0 0 100n {vdd})
-vmid mid 0 pwl(0 0 100n {vdd/2})
-ven ensrc 0 pwl(0 0 100n {vdd} 600n {vdd} 600.1n 0 1000n 0 1000.1n {vdd})
-ren ensrc en 1k
+* Three runs from rest: a 10 ns supply ramp with EN high, release from power-down
+* 20 ns after a 10 ns ramp, and a 300 ns supply ramp with EN high.
+.param tramp=10n enramp=1 ten=11n
 
-* device under test
-xbias en nbias pbias biasok vcmi vcms vicm vocm vtrh vtrl vdd 0 bias
+* supply and enable
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+ven ens 0 pwl(0 0 {tramp} {enramp*vdd} {ten} {enramp*vdd} {ten+50p} {vdd})
+ren ens en 1k
 
-* unit mirrors that carry the measured current
-vin mid dn 0
-xmn dn nbias 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-vip dp mid 0
-xmp dp pbias vddl vddl sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+* clock, ping-pong and pointer, 1 kOhm and 50 ps edges, swinging with the supply as the link's own would
+vclk clkf 0 pulse(0 1 0 50p 50p 2.45n 5n)
+bclk clks 0 v = v(clkf)*v(vdd)
+rclk clks clk 1k
+vpp ppf 0 pulse(1 0 5n 50p 50p 4.95n 10n)
+bpp pps 0 v = v(ppf)*v(vdd)
+rpp pps pp 1k
+vptr0 ptr0f 0 pulse(1 0 5n 50p 50p 19.95n 25n)
+bptr0 ptr0s 0 v = v(ptr0f)*v(vdd)
+rptr0 ptr0s ptr0 1k
+vptr1 ptr1f 0 pulse(0 1 5n 50p 50p 4.95n 25n)
+bptr1 ptr1s 0 v = v(ptr1f)*v(vdd)
+rptr1 ptr1s ptr1 1k
+vptr2 ptr2f 0 pulse(0 1 10n 50p 50p 4.95n 25n)
+bptr2 ptr2s 0 v = v(ptr2f)*v(vdd)
+rptr2 ptr2s ptr2 1k
+vptr3 ptr3f 0 pulse(0 1 15n 50p 50p 4.95n 25n)
+bptr3 ptr3s 0 v = v(ptr3f)*v(vdd)
+rptr3 ptr3s ptr3 1k
+vptr4 ptr4f 0 pulse(0 1 20n 50p 50p 4.95n 25n)
+bptr4 ptr4s 0 v = v(ptr4f)*v(vdd)
+rptr4 ptr4s ptr4 1k
 
-* gate loads of the follower tails and the OTA sources
-xnload mid nbias 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=60
-xpload mid pbias vddl vddl sg13_lv_pmos w=2u l=0.5u ng=1 m=120
-xwn nbias 0 cparasitic c=50f
-xwp pbias 0 cparasitic c=50f
-xwok biasok 0 cparasitic c=5f
+* no calibration, trims at mid-code
+rcal vss cal 1k
+rsel vss sel 1k
+rtrima5 vdd trima5 1k
+rtrimb5 vdd trimb5 1k
+rtrima4 vss trima4 1k
+rtrima3 vss trima3 1k
+rtrima2 vss trima2 1k
+rtrima1 vss trima1 1k
+rtrima0 vss trima0 1k
+rtrimb4 vss trimb4 1k
+rtrimb3 vss trimb3 1k
+rtrimb2 vss trimb2 1k
+rtrimb1 vss trimb1 1k
+rtrimb0 vss trimb0 1k
 
-.save v(vdd) v(biasok) v(vcmi) v(vcms) v(vicm) v(vocm) v(vtrh) v(vtrl) i(vdd) i(vin) i(vip)
-.tran 0.2n 1500n
+* every tap code zero, so VCMS charges every input plate of the delay line
+rc0s vss c0s 1k
+rc0m3 vss c0m3 1k
+rc0m2 vss c0m2 1k
+rc0m1 vss c0m1 1k
+rc0m0 vss c0m0 1k
+rc1s vss c1s 1k
+rc1m3 vss c1m3 1k
+rc1m2 vss c1m2 1k
+rc1m1 vss c1m1 1k
+rc1m0 vss c1m0 1k
+rc2s vss c2s 1k
+rc2m3 vss c2m3 1k
+rc2m2 vss c2m2 1k
+rc2m1 vss c2m1 1k
+rc2m0 vss c2m0 1k
+rc3s vss c3s 1k
+rc3m3 vss c3m3 1k
+rc3m2 vss c3m2 1k
+rc3m1 vss c3m1 1k
+rc3m0 vss c3m0 1k
+
+* input at its 0.85 V common mode, 50 Ohm a side
+vin ins 0 0.85
+rinp ins inp 50
+rinn ins inn 50
+
+* equalizer core
+xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
++ c0s c0m3 c0m2 c0m1 c0m0 c1s c1m3 c1m2 c1m1 c1m0 c2s c2m3 c2m2 c2m1 c2m0 c3s c3m3 c3m2 c3m1 c3m0
++ trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++ cal sel comp lclk ppl biasok outap outan outbp outbn vdd vss core
+.include ../spice/core.sp
+
+* ADC sampling loads, 200 fF a side behind a 16 um kit switch that opens 50 ps after each period of its OTA
+vsampa sampaf 0 pulse(0 1 0.3n 50p 50p 4.7n 10n)
+bsampa sampas 0 v = v(sampaf)*v(vdd)
+rsampa sampas sampa 1k
+vsampb sampbf 0 pulse(0 1 5.3n 50p 50p 4.7n 10n)
+bsampb sampbs 0 v = v(sampbf)*v(vdd)
+rsampb sampbs sampb 1k
+xsap outap sampa adcap vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xsan outan sampa adcan vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xsbp outbp sampb adcbp vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xsbn outbn sampb adcbn vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xcap adcap vss cap_cmim w=11.5u l=11.5u m=1
+xcan adcan vss cap_cmim w=11.5u l=11.5u m=1
+xcbp adcbp vss cap_cmim w=11.5u l=11.5u m=1
+xcbn adcbn vss cap_cmim w=11.5u l=11.5u m=1
+
+* unit mirrors on the bias lines, which carry the measured current
+vmid mid 0 pwl(0 0 {tramp} {vdd/2})
+vnbias mid nmirror 0
+xmnbias nmirror xdut.nbias vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+vpbias pmirror mid 0
+xmpbias pmirror xdut.pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+
+* Solver settings of the whole-circuit benches, well inside the 1 % bands measured here
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
-run
+save v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+set wr_vecnames
+set wr_singlescale
 
-* final values after each start
-let half = 0.5*v(vdd)[length(v(vdd))-1]
-let failed = 0
-let in_ramp = -1
-let ip_ramp = -1
-let in_en = -1
-let ip_en = -1
-meas tran in_ramp find i(vin) at=590n
-meas tran ip_ramp find i(vip) at=590n
-meas tran in_en find i(vin) at=1490n
-meas tran ip_en find i(vip) at=1490n
-if in_ramp <= 0 or ip_ramp <= 0 or in_en <= 0 or ip_en <= 0
-  let failed = 1
-end
+* supply ramp with EN high
+tran 50p 330n 0 0.5n uic
+linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+wrdata startup_ramp.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
-* last exit from the 1 % band
-let nerr_ramp = abs(i(vin)/in_ramp - 1)
-let perr_ramp = abs(i(vip)/ip_ramp - 1)
-let nerr_en = abs(i(vin)/in_en - 1)
-let perr_en = abs(i(vip)/ip_en - 1)
-let tn_ramp = -1
-let tp_ramp = -1
-let tn_en = -1
-let tp_en = -1
-meas tran tn_ramp when nerr_ramp=0.01 cross=last from=0 to=595n
-meas tran tp_ramp when perr_ramp=0.01 cross=last from=0 to=595n
-meas tran tn_en when nerr_en=0.01 cross=last from=1000n to=1495n
-meas tran tp_en when perr_en=0.01 cross=last from=1000n to=1495n
-if tn_ramp < 0 or tp_ramp < 0 or tn_en < 1000n or tp_en < 1000n
-  let failed = 1
-end
+* release from power-down 20 ns after the supply ramp
+alterparam enramp=0
+alterparam ten=30n
+reset
+tran 50p 350n 0 0.5n uic
+linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+wrdata startup_enable.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
-* BIASOK rise after each start
-let ok_ramp = -1
-let ok_en = -1
-meas tran ok_ramp when v(biasok)=half rise=1 from=0 to=595n
-meas tran ok_en when v(biasok)=half rise=1 from=1000n to=1495n
-let okmax = -1
-meas tran okmax max v(biasok) from=0 to=100n
-if ok_ramp < 0 or ok_en < 1000n or okmax < 0
-  let failed = 1
-end
-
-* power-down state
-let ioff = 1
-let okoff = 1
-meas tran ioff find i(vdd) at=990n
-meas tran okoff find v(biasok) at=990n
-if okoff > 0.1
-  echo "startup: BIASOK is high in power-down"
-  let failed = 1
-end
-
-* levels at the end of the first start
-let vcmi_v = -1
-let vcms_v = -1
-let vicm_v = -1
-let vocm_v = -1
-let vtrh_v = -1
-let vtrl_v = -1
-meas tran vcmi_v find v(vcmi) at=590n
-meas tran vcms_v find v(vcms) at=590n
-meas tran vicm_v find v(vicm) at=590n
-meas tran vocm_v find v(vocm) at=590n
-meas tran vtrh_v find v(vtrh) at=590n
-meas tran vtrl_v find v(vtrl) at=590n
-if vcmi_v < 0 or vcms_v < 0 or vicm_v < 0 or vocm_v < 0 or vtrh_v < 0 or vtrl_v < 0
-  let failed = 1
-end
-
-if failed = 0
-  let ramp_ns = 1e9*max(tn_ramp, tp_ramp)
-  let en_ns = 1e9*(max(tn_en, tp_en) - 1000n)
-  let settle_ns = max(ramp_ns, en_ns)
-  let okr_ns = 1e9*ok_ramp
-  let oke_ns = 1e9*(ok_en - 1000n)
-  let biasok_ns = max(okr_ns, oke_ns)
-  let nbias_ua = 1e6*in_en
-  let pbias_ua = 1e6*ip_en
-  let off_ua = -1e6*ioff
-  let on_ua = -1e6*i(vdd)[length(v(vdd))-1]
-  echo "settle_ns = $&settle_ns"
-  echo "ramp_settle_ns = $&ramp_ns"
-  echo "en_settle_ns = $&en_ns"
-  echo "biasok_ns = $&biasok_ns"
-  echo "ramp_biasok_peak_v = $&okmax"
-  echo "ramp_biasok_ns = $&okr_ns"
-  echo "en_biasok_ns = $&oke_ns"
-  echo "nbias_ua = $&nbias_ua"
-  echo "pbias_ua = $&pbias_ua"
-  echo "on_ua = $&on_ua"
-  echo "off_ua = $&off_ua"
-  echo "vcmi_v = $&vcmi_v"
-  echo "vcms_v = $&vcms_v"
-  echo "vicm_v = $&vicm_v"
-  echo "vocm_v = $&vocm_v"
-  echo "vtrh_v = $&vtrh_v"
-  echo "vtrl_v = $&vtrl_v"
-else
-  echo "startup: a measure failed, no figure printed"
-end
+* slow supply ramp with EN high
+alterparam enramp=1
+alterparam tramp=300n
+alterparam ten=301n
+reset
+tran 50p 620n 0 0.5n uic
+linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+wrdata startup_slow.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 .endc
 .end

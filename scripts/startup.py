@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Settling of the bias current and the references, and BIASOK's rise, from the start-up bench's records."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(vdd)", "v(en)", "v(biasok)", "v(xdut.vcmi)", "v(xdut.vcms)", "v(xdut.vocm)",
+           "v(xdut.vtrh)", "v(xdut.vtrl)", "i(vnbias)", "i(vpbias)")
+REFERENCES = ("vcmi", "vcms", "vocm", "vtrh", "vtrl")
+CASES = ("ramp", "enable", "slow")
+PERIOD_NS = 5.0
+SAMPLE_NS = 0.05               # before each rising clock edge, where the references are used
+BAND = 0.01
+FINAL_SAMPLES = 4              # the final value is the mean of the last 20 ns
+FLAT_SAMPLES = 8               # and the last 40 ns must lie within a quarter of the band
+SUPPLY_FINAL = 0.999
+
+
+class MeasurementError(Exception):
+    pass
+
+
+class Record:
+    """One run of the start-up bench: time and the columns by name."""
+
+    def __init__(self, table):
+        self.table = table
+        self.time = table[:, 0]
+
+    def __getitem__(self, name):
+        return self.table[:, COLUMNS.index(name)]
+
+    def at(self, name, time):
+        return float(np.interp(time, self.time, self[name]))
+
+    @property
+    def supply(self):
+        return float(self["v(vdd)"][-1])
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise MeasurementError(f"{path}: expected the columns {' '.join(COLUMNS)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(COLUMNS) or len(table) < 100:
+        raise MeasurementError(f"{path}: not a record of {len(COLUMNS)} columns")
+    if np.any(np.diff(table[:, 0]) <= 0) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: time does not rise or a value is not finite")
+    return Record(table)
+
+
+def start_time(record, case):
+    """Supply at its final value for the ramps, EN's rise for the release from power-down."""
+    if case == "enable":
+        high = np.nonzero(record["v(en)"] > record.supply / 2)[0]
+        if len(high) == 0 or high[0] == 0:
+            raise MeasurementError("EN does not rise during the record")
+        return float(np.interp(record.supply / 2, record["v(en)"][high[0] - 1:high[0] + 1],
+                               record.time[high[0] - 1:high[0] + 1]))
+    final = np.nonzero(record["v(vdd)"] >= SUPPLY_FINAL * record.supply)[0]
+    return float(record.time[final[0]])
+
+
+def samples(record, values, start):
+    """Values just before each rising clock edge from the start on."""
+    period = PERIOD_NS * 1e-9
+    first = np.ceil((start + SAMPLE_NS * 1e-9) / period)
+    last = np.floor((record.time[-1] + SAMPLE_NS * 1e-9) / period)
+    times = np.arange(first, last + 1) * period - SAMPLE_NS * 1e-9
+    if len(times) < 2 * FLAT_SAMPLES:
+        raise MeasurementError("the record ends too soon after the start")
+    return times, np.interp(times, record.time, values)
+
+
+def settling(times, values, start, name):
+    """Time from the start until the samples stay within 1 % of their final value, and that value."""
+    final = float(np.mean(values[-FINAL_SAMPLES:]))
+    if final == 0:
+        raise MeasurementError(f"{name} ends at zero")
+    if np.max(np.abs(values[-FLAT_SAMPLES:] - final)) > BAND / 4 * abs(final):
+        raise MeasurementError(f"{name} has not settled by the end of the record")
+    outside = np.nonzero(np.abs(values - final) > BAND * abs(final))[0]
+    settled = times[0] if len(outside) == 0 else times[outside[-1] + 1]
+    return settled - start, final
+
+
+def biasok_rise(record):
+    """First rise of BIASOK through half the final supply."""
+    high = np.nonzero(record["v(biasok)"] > record.supply / 2)[0]
+    if len(high) == 0 or high[0] == 0:
+        raise MeasurementError("BIASOK does not rise during the record")
+    index = high[0]
+    return float(np.interp(record.supply / 2, record["v(biasok)"][index - 1:index + 1],
+                           record.time[index - 1:index + 1]))
+
+
+def figures(record, case):
+    """Settling times in ns, errors at BIASOK's rise in mV and BIASOK's peak before the start for one run."""
+    start = start_time(record, case)
+    before = record.time < start
+    if case == "enable":
+        # Only a supply that is up makes BIASOK a logic level.
+        down = before & (record["v(vdd)"] >= 0.9 * record.supply)
+        if np.any(record["v(biasok)"][down] > 0.1 * record.supply):
+            raise MeasurementError("BIASOK is high in power-down")
+    rise = biasok_rise(record)
+    found = {"biasok_early_v": float(np.max(record["v(biasok)"][before], initial=0.0))}
+    current = []
+    for column in ("i(vnbias)", "i(vpbias)"):
+        times, values = samples(record, np.abs(record[column]), start)
+        settle, final = settling(times, values, start, column)
+        current.append(settle)
+        found[f"{column[2:-1]}_ua"] = 1e6 * final
+    found["current_ns"] = 1e9 * max(current)
+    found["biasok_ns"] = 1e9 * (rise - start)
+    for reference in REFERENCES:
+        column = f"v(xdut.{reference})"
+        times, values = samples(record, record[column], start)
+        settle, final = settling(times, values, start, reference)
+        found[f"{reference}_ns"] = 1e9 * settle
+        found[f"{reference}_error_mv"] = 1e3 * (record.at(column, rise) - final)
+    return found
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    results = {}
+    try:
+        for case in CASES:
+            print(f"startup: reading {folder / f'startup_{case}.dat'}")
+            results[case] = figures(read_record(folder / f"startup_{case}.dat"), case)
+    except MeasurementError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for case in CASES:
+        for name, value in results[case].items():
+            if not name.endswith("_ua"):
+                print(f"{case}_{name} = {value:.4g}")
+    print(f"nbias_ua = {results['enable']['vnbias_ua']:.4g}")
+    print(f"pbias_ua = {results['enable']['vpbias_ua']:.4g}")
+    print(f"biasok_ns = {max(results[case]['biasok_ns'] for case in CASES):.4g}")
+    print(f"reference_ns = {max(results[case][f'{name}_ns'] for case in CASES for name in REFERENCES):.4g}")
+    print(f"settle_ns = {max(results[case]['current_ns'] for case in CASES):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
