@@ -191,12 +191,12 @@ lbcb cmcb cmrb 1G
 .option rshunt=1e9
 
 .control
-save outap i(vprp)
 op
 if v(biasok) < 0.5*v(vdd) or v(vcmi) < 0.1 or v(vocm) < 0.3
   echo "loop: the bias cell is not at its operating point"
   quit 1
 end
+save outap i(vprp)
 
 * differential loop, amplify phase
 * Tian's method from the P-side probe: Tv and Ti from the two runs, T = (Tv Ti - 1)/(Tv + Ti + 2)
