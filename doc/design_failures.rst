@@ -70,3 +70,7 @@ The first runs of the new summer gave settling errors of 2.5 to 4.7 % at tt and 
 Settling with the product's own bias
 ------------------------------------
 With the bias cell in place of ideal 10 uA sources, the first circuit's summer settled to 1.62 % at ss_cold, and the new one to 0.67 % at ss_cold and 1.12 % at ff_hot (block decks with the bias cell and ideal phases, 400 ns from rest). At ff_hot the amplify phase starts with a 33 mV common-mode kick from the summing node's charge, and with 35 dB of OTA gain the differential output follows the common mode as it relaxes. At ss_cold the output was simply slow, because the bias gives 6.7 uA there. These attempts did not help: steering half of the output current from CMC (1.28 % at ff_hot), a larger sense capacitor (1.09 %), longer cascodes (1.35 to 1.57 %) and a wider NMOS cascode (1.5 % at ss_cold). VOCM had a narrow window, since ss_cold wanted 0.40 V or less and ff_hot 0.50 V or more. Two changes brought every corner inside the row. The PMOS cascode bias diode became 1/2 um, so the output sources keep their Vds at ss_cold, and the PBIAS copy in the bias cell became 1.3 times the unit, so the OTA tail carries 1.3 times more current. The same decks then gave 0.42, 0.29 and 0.69 % at tt, ss_cold and ff_hot.
+
+Trim span short at ss_cold
+--------------------------
+The trim bench, driven by the bias cell's own trim levels through the summer, gave a span of only 90.8 mV at ss_cold with the first cut's 2.13 fF units, against the +-100 mV that the specification asks for. The levels sag under the arrays' switched load, and the finite loop gain takes a share of each step. The units are now 1.23 um square (2.47 fF), which gives 104.5 mV at ss_cold and a largest step of 3.81 mV at ff_hot, inside the 4.6 mV that the spur budget allows.

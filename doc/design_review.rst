@@ -58,8 +58,8 @@ Review of the plan
    * - 9
      - A 60 fF trim array would need MIM units smaller than the kit allows.
      - moderate
-     - 2.1 fF units between a level pair about 112 mV apart, 132 fF a side, counted in beta.
-     - trim, at every corner (row trim_span).
+     - MIM units between a level pair about 112 mV apart. The first cut's 2.13 fF units spanned only 90.8 mV at ss_cold under load, so the units are now 2.47 fF (156 fF a side).
+     - trim, at every corner (rows trim_span, trim_dnl and trim_step).
    * - C1
      - Impulses on a 10-period grid are all sampled by one slot and read by one OTA, so a bit-line swap in another slot passes both tap rows.
      - serious

@@ -15,7 +15,7 @@ xota gatep gaten OTAP OTAN CMC CMR PBIAS NBIAS VDD VSS ota
 xcmfb OUTP OUTN CMC CMR VOCM AMP RST VDD VSS cmfb
 
 * offset trim
-* 63 units of 2.13 fF per side. Code units sit on gatep, whose feedback capacitor goes to OUTN, so a higher code raises OUTP - OUTN.
+* 63 units of 2.47 fF per side. Code units sit on gatep, whose feedback capacitor goes to OUTN, so a higher code raises OUTP - OUTN.
 xtrim T5 T4 T3 T2 T1 T0 AMP VTRH VTRL gatep gaten VDD VSS trimdac
 
 * feedback capacitors
