@@ -117,7 +117,7 @@ Faults of the plan found in the first circuit, and the review of their fix
      - A 1/2 um CMFB switch has 115 kOhm at 0.55 V on ss_cold, 4.6 ns with 40 fF.
      - moderate
      - 5/10 um gates: 14 kOhm at the worst level between 0.35 and 0.60 V on ss_cold, 0.72 ns with the 51 fF refresh capacitor. Cr/Cs is 1/2.
-     - settle at ss_cold; the switch resistance sweep is recorded in doc/design_failures.rst.
+     - settle and startup at ss_cold. The 14 kOhm worst case comes from a DC sweep of the gate from 0.30 to 0.625 V at ss_cold in a scratch deck, which is not a bench.
    * - 17
      - The power-down budget was already exceeded before the new reference strings.
      - moderate
@@ -166,7 +166,7 @@ A review of the first circuit's netlists and benches, with short block decks at 
    * - R5
      - The stimulus generator wrote PWL times with four significant digits, so every time past 1000 ns rounded to a whole nanosecond.
      - serious
-     - Times are written to 0.1 ps, and the committed stimulus files are parsed by tests.
+     - Times are written to six decimals of a nanosecond, and the committed stimulus files are parsed by tests.
      - tests/test_stimulus.py (times strictly rising, edges where the schedule puts them).
    * - R6
      - VICM was a ladder tap, the offset nulled about 115 mV from the follower's operating level.
