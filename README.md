@@ -50,7 +50,7 @@ Every analog figure below was simulated in ngspice from the schematics, with the
 
 The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. The trim array spans +-104.5 mV at ss_cold, +-114.3 mV at tt and +-117.5 mV at ff_hot, with a largest step of 3.81 mV and DNL below 0.01 LSB over codes 24 to 40 (trim), and the references' settling, their errors at BIASOK and BIASOK's rise are printed by startup. The summing core's own configuration, signoff/sumcore.toml, runs settle again; its row stays open until the core is drawn. doc/crossings.md holds the block benches at the crossings of the ranges (`make crossings`), and doc/datasheet.md the block figures.
 
-The mended loop deck was run on its own with `signoff sim signoff/baytap.toml loop --corner tt,ss_cold,ff_hot` in a clean clone of commit 4944d07. It met both rows, with the same margins as above and no error: 91.1, 94.1 and 98.3 deg differential, and 92.4, 87.4 and 109.9 deg common mode.
+The mended loop deck was run on its own with `signoff sim signoff/baytap.toml loop --corner tt,ss_cold,ff_hot` in a clean clone of commit 4944d07. It met both rows, with the same margins as above and no error: 91.1, 94.1 and 98.3 deg differential, and 92.4, 87.4 and 109.9 deg common mode. In the same clone, `signoff run signoff/sumcore.toml` ended SIGNOFF OPEN. Its settle row was met on the schematic (0.53 % worst, at ss_cold), and it stays open until the core is drawn.
 
 ## CPU time
 
