@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from weights import MeasurementError, read_wrdata  # noqa: E402
+
 COLUMNS = ("time", "v(vdd)", "v(en)", "v(biasok)", "v(xdut.vcmi)", "v(xdut.vcms)", "v(xdut.vocm)",
            "v(xdut.vtrh)", "v(xdut.vtrl)", "i(vnbias)", "i(vpbias)")
 REFERENCES = ("vcmi", "vcms", "vocm", "vtrh", "vtrl")
@@ -17,10 +20,6 @@ BAND = 0.01
 FINAL_SAMPLES = 4              # the final value is the mean of the last 20 ns
 FLAT_SAMPLES = 8               # and the last 40 ns must lie within a quarter of the band
 SUPPLY_FINAL = 0.999
-
-
-class MeasurementError(Exception):
-    pass
 
 
 class Record:
@@ -42,20 +41,9 @@ class Record:
 
 
 def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise MeasurementError(f"{path}: expected the columns {' '.join(COLUMNS)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS) or len(table) < 100:
+    table = read_wrdata(path, COLUMNS)
+    if len(table) < 100:
         raise MeasurementError(f"{path}: not a record of {len(COLUMNS)} columns")
-    if np.any(np.diff(table[:, 0]) <= 0) or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: time does not rise or a value is not finite")
     return Record(table)
 
 
