@@ -19,6 +19,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf tapdac shunit ota cmfb trimdac comparator phasegen bias
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/cal_cosim.so
+GDS := $(BUILD)/gds/ota.gds $(BUILD)/gds/cmfb.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PASSIVE_tt := typ
@@ -29,9 +31,9 @@ C1 ?= -8
 C2 ?= 4
 C3 ?= -2
 
-.PHONY: all cells cosim sim cal crossings check clean
+.PHONY: all cells cosim gds layout sim cal crossings check clean
 
-all: cells cosim
+all: cells cosim gds
 
 cells: $(NETLISTS)
 
@@ -50,6 +52,22 @@ $(COSIM): rtl/cal_cosim.v rtl/cal_sar.sv
 	@mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && rm -rf cal_cosim_obj_dir && ngspice vlnggen $(ROOT)/rtl/cal_cosim.v $(ROOT)/rtl/cal_sar.sv > vlnggen.log 2>&1
 	cp $(BUILD)/cosim/cal_cosim.so $@
+
+# draw the summing core (ota, cmfb) into build/gds
+# Magic exits 0 even when its script fails, so the script exits 1 by itself on an error.
+gds: $(GDS)
+
+$(GDS) &: layout/draw.tcl
+	@mkdir -p $(BUILD)/gds
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > $(BUILD)/gds/draw.log 2>&1 || { tail -20 $(BUILD)/gds/draw.log; exit 1; }
+
+# draw the core, plot it, sign it off from its extraction, and print the extracted settle figure
+# The plot needs a Python with the klayout module, named by PYTHON_EXE on the chip machines.
+layout: cells gds
+	$${PYTHON_EXE:-python3} layout/plot.py
+	signoff run signoff/sumcore.toml
+	@echo "extracted summing core, settle_error at each corner:"
+	@grep '^settle_error,' $(BUILD)/signoff/sumcore/spec/values.csv
 
 # run one deck outside signoff at CORNER, TEMP and VDD
 # The deck keeps its title; models, temperature and supply go in under it.

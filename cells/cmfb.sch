@@ -155,10 +155,6 @@ C {lab_pin.sym} 380 1200 0 0 {name=l94 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 420 1230 0 1 {name=l95 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 420 1200 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {PMOS half of the short} 440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=CWCMC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 1 {name=l97 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 800 1230 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {wire to the four control gates} 840 1240 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p100 lab=OUTP}
 C {iopin.sym} -300 -160 0 0 {name=p101 lab=OUTN}
 C {opin.sym} -300 -120 0 0 {name=p102 lab=CMC}

@@ -74,3 +74,13 @@ With the bias cell in place of ideal 10 uA sources, the first circuit's summer s
 Trim span short at ss_cold
 --------------------------
 The trim bench, driven by the bias cell's own trim levels through the summer, gave a span of only 90.8 mV at ss_cold with the first cut's 2.13 fF units, against the +-100 mV that the specification asks for. The levels sag under the arrays' switched load, and the finite loop gain takes a share of each step. The units are now 1.23 um square (2.47 fF), which gives 104.5 mV at ss_cold and a largest step of 3.81 mV at ff_hot, inside the 4.6 mV that the spur budget allows.
+
+CI over its CPU budget (open)
+-----------------------------
+A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Three attempts were made, each measured on its own:
+
+1. Giving every transient a largest step of 0.5 ns in place of the 50 ps that `.tran 50p T` pins. The taps bench at tt took 9.7 CPU-minutes instead of 17.4, and no weight moved by more than 0.036 %FS.
+2. Solver settings, on the taps deck at tt cut to 150 ns (105 s of CPU, 2301 time points, 8501 iterations). chgtol=1e-13 cut the time points to 1514, but the full taps run then moved error_pct from 0.77 to 0.98 %FS (2.05 %FS with 1e-12), so it was dropped. Trapezoidal integration (85 s) and trtol=14 (92 s) gave less. vntol=1e-4 and abstol=1e-9 changed nothing. Smooth tanh-shaped clock and pointer sources in place of the 50 ps pulses took fewer time points (1798) but more iterations (11779) and 138 s. Most time points follow the sources' breakpoints, about 12 for each 50 ps edge.
+3. The block decks settle, trim and cosim_check now use the whole-circuit benches' reltol=1e-3 in place of 1e-4. settle's error at ss_cold moved from 0.534 to 0.529 % (3.1 CPU-minutes), trim's largest step at ff_hot from 3.811 to 3.807 mV (5.1 CPU-minutes), and cosim_check's codes and cycle counts did not move (2.7 CPU-minutes, from about 8). The calibration now searches both OTAs at once, each on its own periods, and waits 24 cycles instead of 40, so BIASOK to DONE takes 64 cycles instead of 109. wake at tt reached ready at 420.5 ns instead of 650.5 ns, on 9.6 CPU-minutes instead of about 18, and a spur run at ff_hot took about 10 CPU-minutes instead of about 19.
+
+The nine spur runs, the three start-up runs of the core and the two taps_full halves still take most of CI's time. The README gives the CPU time of the last whole run, and signoff/pending keeps the item open with that figure.

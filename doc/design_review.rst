@@ -33,7 +33,7 @@ Review of the plan
    * - 4
      - A fixed 80-cycle wait leaves no window for the offset before calibration, and input data or stale samples reach the comparator and the output.
      - serious
-     - The logic leaves reset on BIASOK, raises CAL at once (followers on VICM), waits 40 cycles and raises DONE 6 cycles after CAL falls.
+     - The logic leaves reset on BIASOK, raises CAL at once (followers on VICM), waits 24 cycles and raises DONE 6 cycles after CAL falls. The plan's 40 cycles became 24, because every reference settles to 1 % within 90 ns of BIASOK at every corner (startup), inside the 130 ns that the synchronizer and the wait take.
      - wake, with an input that toggles through calibration and a non-zero output; spur takes the tone before calibration from the end of the wait.
    * - 5
      - A free-running logic clock in power-down costs about 145 uA in silicon while the co-simulated logic draws nothing.
@@ -53,7 +53,7 @@ Review of the plan
    * - 8
      - The whole-circuit runs do not fit CI's time.
      - serious
-     - Tap benches run without a wake, taps_full is split by code_half, the tone before calibration comes from the spur run.
+     - Tap benches run without a wake, taps_full is split by code_half, the tone before calibration comes from the spur run. Both OTAs are searched at once, each on its own periods, with SEL following the amplifying OTA, so BIASOK to DONE takes 64 cycles instead of 109.
      - The README records each bench's CPU time, the sum over CI and the CPU minutes per simulated microsecond.
    * - 9
      - A 60 fF trim array would need MIM units smaller than the kit allows.

@@ -9,11 +9,6 @@ export SDC_FILE      = flow/constraint.sdc
 # Read SystemVerilog with slang
 export SYNTH_HDL_FRONTEND = slang
 
-# Keep the binary state code
-# Yosys recodes the state one-hot and drops the codes above READY, so the RTL's return from an
-# unused state would not reach the gates.
-export SYNTH_ARGS = -nofsm
-
 # Repair at both Liberty corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -14,8 +14,8 @@ from wake import HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, hel
 FULL_SCALE_PEAK = 0.2       # V differential, half of 400 mVpp
 RECORD = 32                 # samples after calibration
 SIGNAL_BIN = 3              # the input lies at 3 fs/32
-WAIT_PERIODS = 40           # the logic's wait from CAL's rise to the first decision
-WAIT_WINDOW = (30, 40)      # periods after CAL rises, the end of the wait
+WAIT_PERIODS = 24           # the logic's wait from CAL's rise to the first decision
+WAIT_WINDOW = (14, 24)      # periods after CAL rises, the end of the wait
 DECISIONS = 6
 SAME_SLOTS = 10             # periods after which one OTA reads the same slots again
 REFERENCE_COLUMNS = ("v(xdut.xcore.vtrh)", "v(xdut.xcore.vtrl)", "v(xdut.xcore.vocm)")

@@ -60,6 +60,8 @@ adrive [trima5_d trima4_d trima3_d trima2_d trima1_d trima0_d trimb5_d trimb4_d 
 
 * transient to just past DONE
 .tran 50p 1000n 0 0.5n uic
+* Use the whole-circuit solver settings. The offsets lie half a code from a step, far beyond their error.
+.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
 
 .control
 set num_threads=1
@@ -92,8 +94,9 @@ meas tran sel_rise when v(sel)=half rise=1 from=release_edge
 meas tran cal_fall when v(cal)=half fall=1 from=cal_rise
 meas tran done_rise when v(done)=half rise=1 from=release_edge
 
-* read the final codes
-let end_time = time[length(time)-1]
+* read the final codes 1 ns before the record ends
+* At the record's very last point, find(AT) can report the time as outside the record.
+let end_time = time[length(time)-1] - 1n
 let code_a = 0
 let code_b = 0
 let weight = 32
@@ -111,8 +114,8 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL during the search,
-* DONE 6 cycles after CAL falls and within 2 + 40 + 65 + 6 cycles of BIASOK, codes 19 and 53
+* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL toggling from CAL's first cycles,
+* DONE 6 cycles after CAL falls and within 2 + 24 + 33 + 6 cycles of BIASOK, codes 19 and 53
 if release_edge < 0 | cal_rise < 0 | sel_rise < 0 | cal_fall < 0 | done_rise < 0 | ok = 0
   echo "cosim_check: a measurement failed, no figures printed"
 else
@@ -121,8 +124,8 @@ else
   let cal_fall_cycles = (cal_fall - release_edge) / 5n
   let done_cycles = (done_rise - release_edge) / 5n
   let refill_cycles = (done_rise - cal_fall) / 5n
-  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles + 40) + (sel_rise_cycles gt cal_fall_cycles)
-  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 113) + (code_a ne 19) + (code_b ne 53)
+  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles) + (sel_rise_cycles gt cal_rise_cycles + 2) + (sel_rise_cycles gt cal_fall_cycles)
+  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 65) + (code_a ne 19) + (code_b ne 53)
   echo "cal_rise_cycles = $&cal_rise_cycles"
   echo "sel_rise_cycles = $&sel_rise_cycles"
   echo "cal_fall_cycles = $&cal_fall_cycles"
