@@ -188,17 +188,17 @@ C {sg13g2_pr/cap_cmim.sym} 2100 3900 0 0 {name=COCM model=cap_cmim w=30e-6 l=30e
 C {lab_pin.sym} 2100 3870 0 1 {name=l217 sig_type=std_logic lab=VOCM}
 C {lab_pin.sym} 2100 3930 0 1 {name=l218 sig_type=std_logic lab=VSS}
 T {4.1 pF against switched loads} 2140 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=MPCI l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=MPCI l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1170 0 1 {name=l5001 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3480 1200 0 0 {name=l5002 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3520 1230 0 1 {name=l5003 sig_type=std_logic lab=topci}
 C {lab_pin.sym} 3520 1200 0 1 {name=l5004 sig_type=std_logic lab=VDD}
 T {VCMI string gate, off in power-down} 3540 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RCI1 w=1u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RCI1 w=2u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1470 0 1 {name=l5005 sig_type=std_logic lab=topci}
 C {lab_pin.sym} 0 1530 0 1 {name=l5006 sig_type=std_logic lab=VCMI}
-T {VCMI = 0.16 VDD, 150 uA string, 1.1 kOhm source} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=RCI0 w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {VCMI = 0.16 VDD, 300 uA string, 0.55 kOhm source, settled by BIASOK} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=RCI0 w=2u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1470 0 1 {name=l5007 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 700 1530 0 1 {name=l5008 sig_type=std_logic lab=VSS}
 T {VCMI string, lower leg} 740 1540 0 0 0.2 0.2 {}
@@ -216,35 +216,35 @@ C {sg13g2_pr/rppd.sym} 2800 1500 0 0 {name=RCS0 w=1u l=10u model=rppd body=VSS s
 C {lab_pin.sym} 2800 1470 0 1 {name=l5015 sig_type=std_logic lab=VCMS}
 C {lab_pin.sym} 2800 1530 0 1 {name=l5016 sig_type=std_logic lab=VSS}
 T {VCMS string, lower leg} 2840 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1500 0 0 {name=MPOC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1500 0 0 {name=MPOC l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1470 0 1 {name=l5017 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3480 1500 0 0 {name=l5018 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3520 1530 0 1 {name=l5019 sig_type=std_logic lab=topoc}
 C {lab_pin.sym} 3520 1500 0 1 {name=l5020 sig_type=std_logic lab=VDD}
 T {VOCM string gate} 3540 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=ROC1 w=1u l=39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=ROC1 w=3u l=39u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l5021 sig_type=std_logic lab=topoc}
 C {lab_pin.sym} 0 1830 0 1 {name=l5022 sig_type=std_logic lab=VOCM}
-T {VOCM = 0.375 VDD, loaded by the CMFB refresh only} 40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=ROC0 w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {VOCM = 0.375 VDD, loaded by the CMFB refresh only, 3 um wide to settle by BIASOK} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1800 0 0 {name=ROC0 w=3u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1770 0 1 {name=l5023 sig_type=std_logic lab=VOCM}
 C {lab_pin.sym} 700 1830 0 1 {name=l5024 sig_type=std_logic lab=VSS}
 T {VOCM string, lower leg} 740 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPTR l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPTR l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l5025 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 1800 0 0 {name=l5026 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1420 1830 0 1 {name=l5027 sig_type=std_logic lab=toptr}
 C {lab_pin.sym} 1420 1800 0 1 {name=l5028 sig_type=std_logic lab=VDD}
 T {trim string gate} 1440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1800 0 0 {name=RTR2 w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1800 0 0 {name=RTR2 w=3u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1770 0 1 {name=l5029 sig_type=std_logic lab=toptr}
 C {lab_pin.sym} 2100 1830 0 1 {name=l5030 sig_type=std_logic lab=VTRH}
 T {VTRH = 0.31 VDD} 2140 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RTR1 w=1u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RTR1 w=3u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1770 0 1 {name=l5031 sig_type=std_logic lab=VTRH}
 C {lab_pin.sym} 2800 1830 0 1 {name=l5032 sig_type=std_logic lab=VTRL}
-T {trim pair, 0.104 VDD apart} 2840 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 1800 0 0 {name=RTR0 w=1u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {trim pair, 0.104 VDD apart, 3 um wide to settle by BIASOK} 2840 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1800 0 0 {name=RTR0 w=3u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 1770 0 1 {name=l5033 sig_type=std_logic lab=VTRL}
 C {lab_pin.sym} 3500 1830 0 1 {name=l5034 sig_type=std_logic lab=VSS}
 T {VTRL = 0.21 VDD} 3540 1840 0 0 0.2 0.2 {}

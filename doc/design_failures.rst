@@ -75,6 +75,18 @@ Trim span short at ss_cold
 --------------------------
 The trim bench, driven by the bias cell's own trim levels through the summer, gave a span of only 90.8 mV at ss_cold with the first cut's 2.13 fF units, against the +-100 mV that the specification asks for. The levels sag under the arrays' switched load, and the finite loop gain takes a share of each step. The units are now 1.23 um square (2.47 fF), which gives 104.5 mV at ss_cold and a largest step of 3.81 mV at ff_hot, inside the 4.6 mV that the spur budget allows.
 
+References still settling at BIASOK
+-----------------------------------
+With 1 um rppd strings, BIASOK rose while VTRH was still 47.6 mV low at ff_hot (24.5 mV at tt), and VTRL and VOCM took 155 and 115 ns to reach 1 % against BIASOK's 65 ns. Only the logic's wait before the search covered the gap. The VOCM and trim strings are now 3 um wide with 24 um gate switches, and the VCMI string 2 um wide with a 16 um switch, so their source resistance is a third and a half of what it was and the ratios stay. The strings draw about 0.4 mA more at 1.2 V. In the startup bench every reference now reaches 1 % within 105 ns of the start, and the row biasok_references holds each within 1 % at BIASOK (0.36 % at tt, 0.12 % at ss_cold and 0.58 % at ff_hot, signoff sim of startup before the last CI run). The error is read just before the first clock edge after BIASOK's rise, where the references are used. Read at BIASOK's own instant, VOCM at ff_hot showed 5.8 mV of the summers' switching ripple, which the first version of the figure counted.
+
+Phase windows from the STROBE edge (open)
+-----------------------------------------
+The plan wants every ending phase to fall 150 to 250 ps after the STROBE edge, with TOP 60 to 100 ps ahead of ACQ. The phase generator times both STROBE and the ending phases with gate delays from the CLK pin, and STROBE follows the pin by 149 ps at ff_hot, 203 ps at tt and 319 ps at ss_cold, a ratio of 2.1 between the fast and slow corners. Any lead built from gates scales the same way, so a phase that falls 200 ps after STROBE at tt would fall about 145 ps after it at ff_hot and about 310 ps after it at ss_cold, outside a 100 ps window at both ends. The TOP lead alone spans 71 to 141 ps for the same reason. Meeting both windows needs a delay that does not follow the transistors, such as an RC from rppd and MIM or a delay line locked to CLK. Today the ending phases fall between 99 ps before and 75 ps after STROBE, AMP falls 23 to 30 ps after it while the comparator still integrates, and the comparator, cosim_check and spur rows are met with that timing. The rows stay in signoff/pending with these figures.
+
+Comparator noise at ff_hot (open)
+---------------------------------
+The comparator's input-referred noise, estimated from the input pair's gm integrated over one strobe, is 184 uV rms at ff_hot against the plan's 150 (139 uV at tt, 92 uV at ss_cold). The integration is shortest at ff_hot. Integration capacitors of 12.5 um brought ff_hot to 159 uV, but the comparator then made 8 wrong decisions at ss_cold on 0.5 mV, so that change was dropped. The calibration takes a majority of three strobes for its last two decisions against this noise, and spur_cal is met on every sample.
+
 CI over its CPU budget (open)
 -----------------------------
 A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Three attempts were made, each measured on its own:

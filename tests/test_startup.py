@@ -68,7 +68,7 @@ def test_first_order_settling_and_error_at_biasok():
     found = startup.figures(rec, "ramp")
     for name in startup.REFERENCES:
         assert found[f"{name}_ns"] == pytest.approx(1e9 * expected_settling(start, TAU[name]), abs=1e-6)
-        error = -FINALS[name] * approach(150.5e-9 - start, TAU[name])
+        error = -FINALS[name] * approach(154.95e-9 - start, TAU[name])
         assert found[f"{name}_error_mv"] == pytest.approx(1e3 * error, rel=1e-6, abs=1e-9)
     assert found["current_ns"] == pytest.approx(1e9 * expected_settling(start, 25e-9), abs=1e-6)
     assert found["biasok_ns"] == pytest.approx(1e9 * (150.5e-9 - start), abs=1e-3)
@@ -147,6 +147,29 @@ def test_worst_case_sets_the_row_in_either_order(tmp_path, capsys, slow_case):
     starts = (supply_up(10e-9), 30e-9, supply_up(1e-6))
     worst = max(expected_settling(start, 35e-9) for start in starts)
     assert float(printed["reference_ns"]) == pytest.approx(1e9 * worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("late_case", ["ramp", "enable"])
+def test_reference_error_at_biasok_takes_the_worst_fast_case(tmp_path, capsys, late_case):
+    print(f"VTRH at 2 % short of its final value at BIASOK in the {late_case} run")
+    starts = {"ramp": supply_up(10e-9), "enable": 30e-9}
+    for case in startup.CASES:
+        if case == "slow":
+            # BIASOK high long before the slow supply is up must not set the figure
+            rec, _ = record(case=case, end=1320e-9, ramp=1e-6, biasok=800e-9)
+        else:
+            # BIASOK rises 1 ns before the clock edge nearest VTRH's 2 % point, where VTRH is then read
+            used = np.round((starts[case] + TAU["vtrh"] * np.log(1 / 0.02) + 50e-12) / 5e-9) * 5e-9 - 50e-12
+            early = used - 1.5e-9
+            late = starts[case] + 8.5 * TAU["vtrh"]
+            rec, _ = record(case=case, end=350e-9, biasok=early if case == late_case else late)
+            if case == late_case:
+                expected = 100 * approach(used - starts[case], TAU["vtrh"])
+        write(tmp_path / f"startup_{case}.dat", rec)
+    assert 1.5 < expected < 2.5
+    assert startup.main(["startup.py", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["reference_error_pct"]) == pytest.approx(expected, rel=1e-3)
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
