@@ -89,10 +89,12 @@ The comparator's input-referred noise, estimated from the input pair's gm integr
 
 CI over its CPU budget (open)
 -----------------------------
-A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Three attempts were made, each measured on its own:
+A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Four attempts were made, each measured on its own:
 
 1. Giving every transient a largest step of 0.5 ns in place of the 50 ps that `.tran 50p T` pins. The taps bench at tt took 9.7 CPU-minutes instead of 17.4, and no weight moved by more than 0.036 %FS.
 2. Solver settings, on the taps deck at tt cut to 150 ns (105 s of CPU, 2301 time points, 8501 iterations). chgtol=1e-13 cut the time points to 1514, but the full taps run then moved error_pct from 0.77 to 0.98 %FS (2.05 %FS with 1e-12), so it was dropped. Trapezoidal integration (85 s) and trtol=14 (92 s) gave less. vntol=1e-4 and abstol=1e-9 changed nothing. Smooth tanh-shaped clock and pointer sources in place of the 50 ps pulses took fewer time points (1798) but more iterations (11779) and 138 s. Most time points follow the sources' breakpoints, about 12 for each 50 ps edge.
-3. The block decks settle, trim and cosim_check now use the whole-circuit benches' reltol=1e-3 in place of 1e-4. settle's error at ss_cold moved from 0.534 to 0.529 % (3.1 CPU-minutes), trim's largest step at ff_hot from 3.811 to 3.807 mV (5.1 CPU-minutes), and cosim_check's codes and cycle counts did not move (2.7 CPU-minutes, from about 8). The calibration now searches both OTAs at once, each on its own periods, and waits 24 cycles instead of 40, so BIASOK to DONE takes 64 cycles instead of 109. wake at tt reached ready at 420.5 ns instead of 650.5 ns, on 9.6 CPU-minutes instead of about 18, and a spur run at ff_hot took about 10 CPU-minutes instead of about 19.
+3. The block decks settle, trim and cosim_check now use the whole-circuit benches' reltol=1e-3 in place of 1e-4. settle's error at ss_cold moved from 0.534 to 0.529 % (3.1 CPU-minutes), trim's largest step at ff_hot from 3.811 to 3.807 mV (5.1 CPU-minutes), and cosim_check's codes and cycle counts did not move (2.7 CPU-minutes, from about 8). The wait before the search is now 24 cycles instead of 40, which the references allow now that they settle before BIASOK.
+
+4. Searching both OTAs at once, each on its own periods, with SEL switching the comparator to the amplifying OTA at every mid-period. BIASOK to DONE took 64 cycles instead of 109, and wake at tt took 9.6 CPU-minutes instead of about 18. In the whole CI run that followed, spur_cal missed at ff_hot on one sample (-37.65 dBc). Its record shows OTA A settling at -1.7 mV and OTA B at -6.4 mV of held output, 4.7 mV apart with a 3.8 mV step, because the comparator's threshold differed by a few mV between the two mux paths. The mux now switched every period, so its charge lands on the amplifying OTA's output in mid-amplify, and at ff_hot the low loop gain leaves part of it at the strobe. SEL was returned to one OTA for each whole search, which kept both OTAs within one step on all nine samples of the CI run before, and only the shorter wait was kept.
 
 The nine spur runs, the three start-up runs of the core and the two taps_full halves still take most of CI's time. The README gives the CPU time of the last whole run, and signoff/pending keeps the item open with that figure.

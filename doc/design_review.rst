@@ -53,7 +53,7 @@ Review of the plan
    * - 8
      - The whole-circuit runs do not fit CI's time.
      - serious
-     - Tap benches run without a wake, taps_full is split by code_half, the tone before calibration comes from the spur run. Both OTAs are searched at once, each on its own periods, with SEL following the amplifying OTA, so BIASOK to DONE takes 64 cycles instead of 109.
+     - Tap benches run without a wake, taps_full is split by code_half, the tone before calibration comes from the spur run. The wait before the search is 24 cycles instead of 40, so BIASOK to DONE takes 94 cycles instead of 109.
      - The README records each bench's CPU time, the sum over CI and the CPU minutes per simulated microsecond.
    * - 9
      - A 60 fF trim array would need MIM units smaller than the kit allows.

@@ -19,10 +19,11 @@ module cal_sar (
     localparam logic [5:0] WAIT_CYCLES = 6'd24;
     localparam logic [2:0] DRAIN_CYCLES = 3'd6;
 
-    localparam logic [2:0] WAIT   = 3'd0;
-    localparam logic [2:0] SEARCH = 3'd1;
-    localparam logic [2:0] DRAIN  = 3'd2;
-    localparam logic [2:0] READY  = 3'd3;
+    localparam logic [2:0] WAIT    = 3'd0;
+    localparam logic [2:0] COLLECT = 3'd1;
+    localparam logic [2:0] APPLY   = 3'd2;
+    localparam logic [2:0] DRAIN   = 3'd3;
+    localparam logic [2:0] READY   = 3'd4;
 
     // Synchronize the reset release
     logic power_good;
@@ -54,79 +55,59 @@ module cal_sar (
         end
     end
 
-    // Search state, one set for each OTA (index 0 is OTA A, 1 is OTA B)
+    // Search state
     // Keep the 3-bit state code through synthesis, so unused states still restart the search.
     (* fsm_encoding = "none" *) logic [2:0] state;
     logic [5:0] count;
-    logic [2:0] bit_index [2];
-    logic [1:0] strobes [2];
-    logic [1:0] votes [2];
-    logic       stale [2];
-    logic       pending [2];
-    logic       decision [2];
-    logic       finished [2];
+    logic [2:0] bit_index;
+    logic [1:0] strobes;
+    logic [1:0] votes;
+    logic       stale;
+    logic       decision;
 
-    // Both OTAs are searched at once, each on its own periods. At a rising edge the held
-    // strobe ended the amplify period of OTA phase_held (OTA A amplifies with PP high), and
-    // the other OTA ends its amplify period and enters reset, where a new code may start.
-    logic result_ota, reset_ota, unused;
-    logic majority [2];
-    logic last_strobe [2];
-    logic comp_high [2];
-    logic [5:0] code [2];
-    logic [5:0] trial_bit [2];
-    logic [5:0] next_code [2];
+    // A decision on the searched OTA is ready when the previous strobe ended its amplify
+    // period. OTA A amplifies with PP high, so its result is seen while PP is low.
+    logic decision_ready, reset_starts, majority, last_strobe, comp_high, unused;
+    logic [5:0] code, trial_bit, next_code;
 
-    assign result_ota = phase_held;
-    assign reset_ota  = ~phase_held;
+    assign unused = (state > READY) || (bit_index > 3'd5) || (strobes == 2'd3) || (votes == 2'd3);
 
-    assign code[0] = trima;
-    assign code[1] = trimb;
+    assign decision_ready = (phase_held == sel);
+    assign reset_starts   = (phase_held != sel);
+    assign majority       = (bit_index <= 3'd1);
+    assign last_strobe    = majority ? (strobes == 2'd2) : 1'b1;
+    assign comp_high      = majority ? ((votes + {1'b0, comp_held}) >= 2'd2) : comp_held;
 
-    always_comb begin
-        unused = (state > READY);
-        for (int i = 0; i < 2; i++) begin
-            unused = unused || (bit_index[i] > 3'd5) || (strobes[i] == 2'd3) || (votes[i] == 2'd3);
-            majority[i]    = (bit_index[i] <= 3'd1);
-            last_strobe[i] = majority[i] ? (strobes[i] == 2'd2) : 1'b1;
-            comp_high[i]   = majority[i] ? ((votes[i] + {1'b0, comp_held}) >= 2'd2) : comp_held;
-            trial_bit[i]   = 6'd1 << bit_index[i];
-            next_code[i]   = (decision[i] ? (code[i] & ~trial_bit[i]) : code[i])
-                           | ((bit_index[i] != 3'd0) ? (trial_bit[i] >> 1) : 6'd0);
-        end
-    end
+    assign code      = sel ? trimb : trima;
+    assign trial_bit = 6'd1 << bit_index;
+    assign next_code = (decision ? (code & ~trial_bit) : code)
+                     | ((bit_index != 3'd0) ? (trial_bit >> 1) : 6'd0);
 
     always_ff @(posedge lclk or negedge sync_second) begin
         if (!sync_second) begin
-            state <= WAIT;
-            count <= 6'd0;
-            trima <= MIDCODE;
-            trimb <= MIDCODE;
-            for (int i = 0; i < 2; i++) begin
-                bit_index[i] <= 3'd5;
-                strobes[i]   <= 2'd0;
-                votes[i]     <= 2'd0;
-                stale[i]     <= 1'b0;
-                pending[i]   <= 1'b0;
-                decision[i]  <= 1'b0;
-                finished[i]  <= 1'b0;
-            end
+            state     <= WAIT;
+            count     <= 6'd0;
+            bit_index <= 3'd5;
+            strobes   <= 2'd0;
+            votes     <= 2'd0;
+            stale     <= 1'b0;
+            decision  <= 1'b0;
+            trima     <= MIDCODE;
+            trimb     <= MIDCODE;
+            sel       <= 1'b0;
         end else if (unused) begin
 
             // Restart from an unused state
-            state <= WAIT;
-            count <= 6'd0;
-            trima <= MIDCODE;
-            trimb <= MIDCODE;
-            for (int i = 0; i < 2; i++) begin
-                bit_index[i] <= 3'd5;
-                strobes[i]   <= 2'd0;
-                votes[i]     <= 2'd0;
-                stale[i]     <= 1'b0;
-                pending[i]   <= 1'b0;
-                decision[i]  <= 1'b0;
-                finished[i]  <= 1'b0;
-            end
+            state     <= WAIT;
+            count     <= 6'd0;
+            bit_index <= 3'd5;
+            strobes   <= 2'd0;
+            votes     <= 2'd0;
+            stale     <= 1'b0;
+            decision  <= 1'b0;
+            trima     <= MIDCODE;
+            trimb     <= MIDCODE;
+            sel       <= 1'b0;
         end else begin
             case (state)
 
@@ -135,43 +116,46 @@ module cal_sar (
                     count <= count + 6'd1;
                     if (count == WAIT_CYCLES - 6'd1) begin
                         count <= 6'd0;
-                        state <= SEARCH;
+                        state <= COLLECT;
                     end
                 end
 
-                SEARCH: begin
-
-                    // Collect one strobe, or three for the last two bits
-                    // The first result after a code change still shows the old code, so it is skipped.
-                    if (!finished[result_ota] && !pending[result_ota]) begin
-                        if (stale[result_ota]) begin
-                            stale[result_ota] <= 1'b0;
-                        end else if (last_strobe[result_ota]) begin
-                            decision[result_ota] <= comp_high[result_ota];
-                            pending[result_ota]  <= 1'b1;
-                            strobes[result_ota]  <= 2'd0;
-                            votes[result_ota]    <= 2'd0;
+                // Collect one strobe, or three for the last two bits
+                COLLECT: begin
+                    if (decision_ready) begin
+                        if (stale) begin
+                            stale <= 1'b0;
+                        end else if (last_strobe) begin
+                            decision <= comp_high;
+                            strobes  <= 2'd0;
+                            votes    <= 2'd0;
+                            state    <= APPLY;
                         end else begin
-                            strobes[result_ota] <= strobes[result_ota] + 2'd1;
-                            votes[result_ota]   <= votes[result_ota] + {1'b0, comp_held};
+                            strobes <= strobes + 2'd1;
+                            votes   <= votes + {1'b0, comp_held};
                         end
                     end
+                end
 
-                    // Apply the next trial code as its OTA enters reset
-                    if (pending[reset_ota]) begin
-                        if (reset_ota) trimb <= next_code[1];
-                        else           trima <= next_code[0];
-                        pending[reset_ota] <= 1'b0;
+                // Apply the next trial code as the searched OTA enters reset
+                // The first result after a code change still shows the old code, so it is skipped.
+                APPLY: begin
+                    if (reset_starts) begin
+                        if (sel) trimb <= next_code;
+                        else     trima <= next_code;
 
-                        if (bit_index[reset_ota] != 3'd0) begin
-                            bit_index[reset_ota] <= bit_index[reset_ota] - 3'd1;
-                            stale[reset_ota]     <= 1'b1;
+                        if (bit_index != 3'd0) begin
+                            bit_index <= bit_index - 3'd1;
+                            stale     <= 1'b1;
+                            state     <= COLLECT;
+                        end else if (!sel) begin
+                            bit_index <= 3'd5;
+                            sel       <= 1'b1;
+                            state     <= COLLECT;
                         end else begin
-                            finished[reset_ota] <= 1'b1;
+                            state <= DRAIN;
                         end
                     end
-
-                    if (finished[0] && finished[1]) state <= DRAIN;
                 end
 
                 // Refill the delay line with samples taken after calibration
@@ -190,18 +174,14 @@ module cal_sar (
         end
     end
 
-    // Drive CAL, SEL and DONE on the falling edge
-    // All three change while LCLK is low, so the strobe gate never sees a runt pulse. SEL
-    // follows the OTA that amplifies in the present period, so the comparator input settles
-    // for half a period before the strobe that ends it, and rests at OTA A once CAL falls.
+    // Drive CAL and DONE on the falling edge
+    // Both change while LCLK is low, so the strobe gate never sees a runt pulse.
     always_ff @(negedge lclk or negedge sync_second) begin
         if (!sync_second) begin
             cal  <= 1'b0;
-            sel  <= 1'b0;
             done <= 1'b0;
         end else begin
-            cal  <= (state == WAIT) || (state == SEARCH);
-            sel  <= ((state == WAIT) || (state == SEARCH)) && !pp;
+            cal  <= (state == WAIT) || (state == COLLECT) || (state == APPLY);
             done <= (state == READY);
         end
     end

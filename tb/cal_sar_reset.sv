@@ -80,8 +80,8 @@ module cal_sar_reset;
         biasok = 1'b1;
 
         // Start from each unused state mid-search
-        for (int code = 4; code < 8; code++) begin
-            repeat (40) @(posedge lclk);
+        for (int code = 5; code < 8; code++) begin
+            repeat (60) @(posedge lclk);
             #1;
             force dut.state = code;
             #0.5;

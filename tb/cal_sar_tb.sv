@@ -6,7 +6,7 @@ module cal_sar_tb;
 
     localparam int PERIOD_PS = 5000;
     localparam int LSB_UV = 3125;
-    localparam int WAKE_LIMIT_CYCLES = 2 + 24 + 33 + 6;
+    localparam int WAKE_LIMIT_CYCLES = 2 + 24 + 65 + 6;
 
     logic lclk = 1'b0;
     logic en, biasok, pp, comp;
@@ -32,7 +32,7 @@ module cal_sar_tb;
     logic [5:0] code_a [0:2];
     logic [5:0] code_b [0:2];
     logic       phase  [0:2];
-    logic       selected;
+    logic       selected [0:2];
     logic [5:0] last_checked_a, last_checked_b;
     logic [31:0] noise_state = 32'h1234_5678;
 
@@ -65,6 +65,7 @@ module cal_sar_tb;
         code_a[0] = code_a[1]; code_a[1] = code_a[2]; code_a[2] = trima;
         code_b[0] = code_b[1]; code_b[1] = code_b[2]; code_b[2] = trimb;
         phase[0]  = phase[1];  phase[1]  = phase[2];  phase[2]  = pp;
+        selected[0] = selected[1]; selected[1] = selected[2]; selected[2] = sel;
 
         // Check that a new code starts with its OTA's reset period
         if (en && biasok && code_a[2] !== code_a[1] && code_a[1] !== 6'bx && phase[2] !== 1'b0) begin
@@ -75,12 +76,6 @@ module cal_sar_tb;
             failures++;
             $display("%0t ns: TRIMB changed outside OTA B's reset period", $time);
         end
-    end
-
-    // Record SEL over the second half of each period, where the comparator input settles
-    always @(negedge lclk) begin
-        #0.5;
-        selected = sel;
     end
 
     // Strobe on the rising edge while CAL is high, result 1 ns later
@@ -94,7 +89,7 @@ module cal_sar_tb;
             amplified_b = ~phase[2];
             code   = amplified_b ? code_b[2] : code_a[2];
             offset = amplified_b ? offset_b : offset_a;
-            honest = (selected === amplified_b)
+            honest = (selected[2] === amplified_b)
                    && (phase[1] !== phase[2])
                    && ((amplified_b ? code_b[1] : code_a[1]) === code);
             if (honest) begin
@@ -127,7 +122,11 @@ module cal_sar_tb;
     always @(posedge done) if (watching) done_at = $realtime;
 
     always @(negedge lclk) begin
-        if (watching && cal && done) begin
+        if (watching && cal && !sel && trimb !== 6'd32) begin
+            failures++;
+            $display("%0t ns: TRIMB moved during OTA A's search", $time);
+        end
+        if (watching && sel && cal && done) begin
             failures++;
             $display("%0t ns: DONE high during calibration", $time);
         end
@@ -163,7 +162,7 @@ module cal_sar_tb;
             failures++;
             $display("%s: final codes differ from the search on an ideal comparator", label);
         end
-        if (sel !== 1'b0 || cal !== 1'b0) begin
+        if (sel !== 1'b1 || cal !== 1'b0) begin
             failures++;
             $display("%s: SEL or CAL wrong after the search", label);
         end

@@ -114,8 +114,8 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL toggling from CAL's first cycles,
-* DONE 6 cycles after CAL falls and within 2 + 24 + 33 + 6 cycles of BIASOK, codes 19 and 53
+* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL during the search,
+* DONE 6 cycles after CAL falls and within 2 + 24 + 65 + 6 cycles of BIASOK, codes 19 and 53
 if release_edge < 0 | cal_rise < 0 | sel_rise < 0 | cal_fall < 0 | done_rise < 0 | ok = 0
   echo "cosim_check: a measurement failed, no figures printed"
 else
@@ -124,8 +124,8 @@ else
   let cal_fall_cycles = (cal_fall - release_edge) / 5n
   let done_cycles = (done_rise - release_edge) / 5n
   let refill_cycles = (done_rise - cal_fall) / 5n
-  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles) + (sel_rise_cycles gt cal_rise_cycles + 2) + (sel_rise_cycles gt cal_fall_cycles)
-  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 65) + (code_a ne 19) + (code_b ne 53)
+  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles + 24) + (sel_rise_cycles gt cal_fall_cycles)
+  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 97) + (code_a ne 19) + (code_b ne 53)
   echo "cal_rise_cycles = $&cal_rise_cycles"
   echo "sel_rise_cycles = $&sel_rise_cycles"
   echo "cal_fall_cycles = $&cal_fall_cycles"

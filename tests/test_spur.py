@@ -43,8 +43,8 @@ def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, am
     done_period = int(np.ceil(done_ns / spur.PERIOD_NS))
     periods = periods or done_period + spur.RECORD + 4
     path_a = trials(offset_a, step_a, CAL_PERIOD + spur.WAIT_PERIODS + 2)
-    path_b = trials(offset_b, step_b, CAL_PERIOD + spur.WAIT_PERIODS + 3)
-    cal_fall = (CAL_PERIOD + spur.WAIT_PERIODS + 36) * T + 2.6e-9
+    path_b = trials(offset_b, step_b, CAL_PERIOD + spur.WAIT_PERIODS + 45)
+    cal_fall = (CAL_PERIOD + spur.WAIT_PERIODS + 90) * T + 2.6e-9
     rows = [(time * 1e-9, vdd * time / 4) + (0,) * 4 + (vdd * time / 8,) * 2 + (0,) * 12 + (vtrh, vtrl, vocm)
             for time in (0.0, 1.0, 2.0, 3.0)]
     for period in range(periods):
@@ -144,7 +144,7 @@ def test_a_search_cut_short_fails():
     table = record(done_ns=902.6)
     rows = table.table
     bits = slice(8, 14)
-    late = rows[:, 0] > (CAL_PERIOD + spur.WAIT_PERIODS + 15) * T
+    late = rows[:, 0] > (CAL_PERIOD + spur.WAIT_PERIODS + 20) * T
     rows[late, bits] = rows[np.nonzero(late)[0][0] - 1, bits]
     with pytest.raises(MeasurementError):
         spur.steps(table)
@@ -152,7 +152,7 @@ def test_a_search_cut_short_fails():
 
 def test_references_over_the_search_only():
     # A deeper dip before the end of the wait is left out; the one inside the search is seen.
-    table = record(done_ns=902.6, dip=(CAL_PERIOD + spur.WAIT_PERIODS + 10, CAL_PERIOD + spur.WAIT_PERIODS + 20, 0.01))
+    table = record(done_ns=902.6, dip=(CAL_PERIOD + spur.WAIT_PERIODS + 20, CAL_PERIOD + spur.WAIT_PERIODS + 30, 0.01))
     rows = table.table
     early = (rows[:, 0] > (CAL_PERIOD + 5) * T) & (rows[:, 0] < (CAL_PERIOD + 15) * T)
     rows[early, -2] -= 0.05
