@@ -1,6 +1,6 @@
 # baytap datasheet
 
-baytap is a 4-tap switched-capacitor feed-forward equalizer on IHP SG13G2 for 200 MS/s, 1.08 to 1.32 V and -40 to 85 C. This page collects the block figures of the circuit. Every figure was simulated in ngspice from the schematics with the kit's models (no block is drawn or extracted yet, and the model is not built). The bench named beside each figure is a deck in tb/, run by `signoff sim signoff/baytap.toml BENCH --corner CORNER` or by `signoff run`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow process and passives) and ff_hot (1.32 V, 85 C, fast process and passives).
+baytap is a 4-tap switched-capacitor feed-forward equalizer on IHP SG13G2 for 200 MS/s, 1.08 to 1.32 V and -40 to 85 C. This page collects the block figures of the circuit. Every figure was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, and the model is not built. The bench named beside each figure is a deck in tb/, run by `signoff sim signoff/baytap.toml BENCH --corner CORNER` or by `signoff run`. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow process and passives) and ff_hot (1.32 V, 85 C, fast process and passives).
 
 The figures of the whole circuit are in the README's results table. The tap weights of every code at tt are plotted in tap_weights.png, made by scripts/plot_taps.py from the weight listings (post.log) of the taps_full runs of `signoff run`, both halves, schematic.
 
@@ -18,7 +18,7 @@ A tap at code 15 has a gain of 15 Cu over Cf = 30 Cu, times the follower's gain.
 
 ## Block figures
 
-Every figure below comes from the same `signoff run` as the README's results table (schematic, estimated wire loads), with the bench named beside it.
+Every figure below comes from the same `signoff run` as the README's results table (schematics with the summing core extracted), with the bench named beside it.
 
 | Block | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
