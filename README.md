@@ -22,54 +22,69 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 ## Results
 
-Every analog figure below was simulated in ngspice from the schematics, with the kit's models and estimated wire loads. No block is drawn yet and the model is not built, so no figure comes from an extracted layout or from the model. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit ff663f3, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF FAIL, because loop gave no value for loop_margin and cmfb_margin: its deck saved two vectors before the operating point, and ngspice then refused the sanity check that reads BIASOK, so signoff voided the run although the deck had printed its margins. That deck was mended in the next commit; the margins below are the ones the voided runs printed, and `signoff sim signoff/baytap.toml loop` of the mended deck is recorded in the closing line of this section. Every other row that failed is listed in signoff/pending, and `make check` stopped before signoff/sumcore.toml.
+Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit d0a5d42, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending. The second spur sample at tt stopped with a 'timestep too small' error and gave no value, so spur_cal stands in signoff/pending with the other eight samples' figures.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.58 %FS | | | taps_full, code_half 0 and 1 |
-| Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.77 %FS | 0.54 %FS | 1.53 %FS | taps |
-| Common full-scale tap gain (reported) | | 0.413 V/V | 0.424 V/V | 0.383 V/V | taps |
-| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.11 % | 0.53 % | 0.15 % | settle |
-| Output common mode from VOCM, end of amplify 200 ns after EN (reported) | | 1.0 mV | -0.5 mV | 28.1 mV | settle |
-| fs/2 spur after calibration, worst of 3 mismatch samples (spur_cal) | at most -38 dBc | -43.3 dBc | -49.1 dBc | -48.0 dBc | spur |
-| fs/2 tone before calibration, worst of 3 samples (reported) | | -20.0 dBc | -22.5 dBc | -19.0 dBc | spur |
-| Enable to a calibrated and settled output (wake_time) | at most 1000 ns | 650.5 ns | 720.6 ns | 610.5 ns | wake |
-| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 6.98 uA (3.18 uA of transistors, 3.8 uA logic estimate) | idle |
-| Power at 200 MS/s (power) | at most 15 mW | 5.74 mW | | | taps |
-| Differential loop phase margin (loop_margin) | at least 60 deg | 91.1 deg | 94.1 deg | 98.3 deg | loop |
-| Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 92.4 deg | 87.4 deg | 109.9 deg | loop |
-| Bias start-up to 1 % of its current (bias_startup) | at most 300 ns | 79.9 ns | 94.9 ns | 69.9 ns | startup |
-| Logic bench failures (logic_bench) | 0 | 0 | | | logic |
-| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic |
-| Routed logic DRC and antenna violations (flow_violations) | 0 | 0 | | | flow |
-| Setup and hold slack of the logic, slow corner | at least 0 ns | 0.59 and 0.24 ns | | | flow |
-| Setup and hold slack of the logic, fast corner | at least 0 ns | 0.93 and 0.07 ns | | | flow |
-| Model against transistors (model_agreement) | at most 1 %FS | not built | | | |
-| Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 773 uVrms | 663 uVrms | 876 uVrms | noise |
-| SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | |
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Run | Source |
+|---|---|---|---|---|---|---|
+| Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.60 %FS | | | taps_full, code_half 0 and 1 | schematic, core extracted |
+| Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.80 %FS | 0.57 %FS | 1.69 %FS | taps | schematic, core extracted |
+| Common full-scale tap gain (reported) | | 0.413 V/V | 0.424 V/V | 0.380 V/V | taps | schematic, core extracted |
+| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.16 % | 0.53 % | 0.17 % | settle | schematic, core extracted |
+| Output common mode from VOCM, end of amplify 200 ns after EN (reported) | | -1.9 mV | -0.5 mV | 16.0 mV | settle | schematic, core extracted |
+| fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -44.3 dBc (2 of 3 samples) | -50.1 dBc | -48.5 dBc | spur | schematic, core extracted |
+| fs/2 tone before calibration, worst of the samples (reported) | | -31.4 dBc | -32.5 dBc | -30.5 dBc | spur | schematic, core extracted |
+| Enable to a calibrated and settled output (wake_time) | at most 1000 ns | 570.5 ns | 640.6 ns | 530.5 ns | wake | schematic, core extracted |
+| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 7.04 uA (3.24 uA of transistors, 3.8 uA logic estimate) | idle | schematic, core extracted; logic estimated |
+| Power at 200 MS/s (power) | at most 15 mW | 6.23 mW | | | taps | schematic, core extracted |
+| Differential loop phase margin (loop_margin) | at least 60 deg | 90.2 deg | 92.4 deg | 99.0 deg | loop | schematic, core extracted |
+| Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 92.8 deg | 88.1 deg | 108.0 deg | loop | schematic, core extracted |
+| Bias start-up to 1 % of its current (bias_startup) | at most 300 ns | 79.9 ns | 94.9 ns | 69.9 ns | startup | schematic, core extracted |
+| Logic bench failures (logic_bench) | 0 | 0 | | | logic | RTL |
+| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | RTL |
+| Routed logic DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | routed logic |
+| Setup and hold slack of the logic, slow corner | at least 0 ns | 0.59 and 0.25 ns | | | flow | routed logic |
+| Setup and hold slack of the logic, fast corner | at least 0 ns | 0.93 and 0.08 ns | | | flow | routed logic |
+| Model against transistors (model_agreement) | at most 1 %FS | not built | | | | |
+| Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 755 uVrms | 649 uVrms | 853 uVrms | noise | schematic, core extracted |
+| SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | | |
 
-The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. The trim array spans +-104.5 mV at ss_cold, +-114.3 mV at tt and +-117.5 mV at ff_hot, with a largest step of 3.81 mV and DNL below 0.01 LSB over codes 24 to 40 (trim), and the references' settling, their errors at BIASOK and BIASOK's rise are printed by startup. The summing core's own configuration, signoff/sumcore.toml, runs settle again; its row stays open until the core is drawn. doc/crossings.md holds the block benches at the crossings of the ranges (`make crossings`), and doc/datasheet.md the block figures.
+The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes 93 to 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic), and doc/datasheet.md the block figures.
 
-The mended loop deck was run on its own with `signoff sim signoff/baytap.toml loop --corner tt,ss_cold,ff_hot` in a clean clone of commit 4944d07. It met both rows, with the same margins as above and no error: 91.1, 94.1 and 98.3 deg differential, and 92.4, 87.4 and 109.9 deg common mode. In the same clone, `signoff run signoff/sumcore.toml` ended SIGNOFF OPEN. Its settle row was met on the schematic (0.53 % worst, at ss_cold), and it stays open until the core is drawn.
+## The drawn summing core
+
+![Layout of ota and cmfb](doc/sumcore_layout.png)
+
+layout/draw.tcl draws ota and cmfb in Magic with the kit's device generators. The OTA's input pair is a common-centroid ABBA over BAAB array with dummies, the mirrors are interdigitated rows with dummies at their ends, the source and control devices sit symmetric about the cell's axis, NMOS sits in a p-tap ring and every PMOS well in an n-tap ring. The CMFB's four MIM arrays are mirrored columns with their transmission gates below. `make layout` draws both cells, plots them (layout/plot.py writes doc/sumcore_layout.png), runs `signoff run signoff/sumcore.toml` and prints the settle figure of the extracted core. In the same `.ci/run`:
+
+| Cell | Area | DRC | LVS | Extracted wiring |
+|---|---|---|---|---|
+| ota | 1798.8 um2 | no error | match | 289 fF |
+| cmfb | 1409.5 um2 | no error | match | 121 fF |
+
+settle on the extracted core gives 0.163 % at tt, 0.531 % at ss_cold and 0.174 % at ff_hot (signoff/sumcore.toml, at most 1 %). signoff holds that row on the schematic, and lists it as open, while the bench's neighbours (bias, inbuf, tapdac, shunit, trimdac, phasegen) have no layout, so signoff/sumcore.toml ends SIGNOFF OPEN. The planted fault tests/faults/ota_stray_via.patch shorts OUTP to its cascode source with a stray via, and lvs catches it.
 
 ## CPU time
 
-Each ngspice run is one thread. The whole of `.ci/run` took 431 CPU-minutes of user time and 65 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not yet fit a 2-core machine's 120 minutes; signoff/pending lists it. The whole circuit runs at about 12 CPU-minutes per simulated microsecond at tt without the logic (taps) and about 19 CPU-minutes per microsecond with it (spur). The CPU time of each run was read from the process table while that `.ci/run` ran, so the per-run figures are approximate; the sum is the user time of the whole run:
+Each ngspice run is one thread. The whole of `.ci/run` took 476 CPU-minutes of user time and 67 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not yet fit a 2-core machine's 120 minutes; signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate:
 
-| Bench | Simulated | CPU-minutes a run | Runs in CI |
-|---|---|---|---|
-| taps_full | 1.18 us of the whole circuit | about 19 | 2 (tt) |
-| taps | 0.76 us of the whole circuit | about 10 | 3 |
-| spur | about 0.85 us of the whole circuit and the logic | 16 at tt, about 23 at ss_cold, about 19 at ff_hot | 9 (3 samples a corner) |
-| wake | about 0.85 us of the whole circuit and the logic | about 18 | 3 |
-| startup | three starts of the core, 1.3 us in all | about 18 | 3 |
-| trim | 0.43 us of the core without the comparator | about 13 | 3 |
-| settle | 0.25 us of the core without the comparator | about 7 | 3, and 3 more in signoff/sumcore.toml |
-| cosim_check | bias, phasegen, comparator and the logic | about 8 | 3 |
-| idle | 0.81 us of the whole circuit, mostly in power-down | about 10 | 1 (ff_hot) |
-| comparator, phasegen, inbuf | block transients | 2.5, 1.3 and 0.3 | 3 each |
-| loop, noise | block AC and noise | about 1 and 0.3 | 3 each |
-| flow, logic | synthesis to routing of cal_sar; Icarus bench and reset test | about 5; seconds | 1 each |
+| Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
+|---|---|---|---|---|
+| baytap | spur | 9 | 13.4 to 21.6 | 166.1 |
+| baytap | startup | 3 | 22.1 | 66.9 |
+| baytap | wake | 3 | 16.4 to 22.7 | 57.9 |
+| baytap | taps | 3 | 14.6 to 15.3 | 44.8 |
+| baytap | taps_full | 2 | 21.2 | 42.8 |
+| baytap | trim | 3 | 7.6 | 23.6 |
+| baytap | settle | 3 | 4.7 | 14.8 |
+| sumcore | settle | 3 | 4.4 | 13.8 |
+| baytap | idle | 1 | 12.5 | 12.5 |
+| baytap | comparator | 3 | 2.8 | 8.7 |
+| baytap | cosim_check | 3 | 2.4 to 3.1 | 8.3 |
+| baytap | phasegen | 3 | 1.3 | 4.4 |
+| baytap | loop | 3 | 1.2 | 3.9 |
+| baytap | inbuf | 3 | 0.3 | 1.1 |
+| baytap | noise | 3 | 0.2 | 0.6 |
+| both | flow, logic, DRC, LVS, extraction and other tools | | | 2.0 |
 
 ## Using it
 
