@@ -48,7 +48,7 @@ Every analog figure below was simulated in ngspice with the kit's models. The su
 | Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 755 uVrms | 649 uVrms | 853 uVrms | noise | schematic, core extracted |
 | SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | | |
 
-The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes 93 to 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic), and doc/datasheet.md the block figures.
+The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes about 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic), and doc/datasheet.md the block figures.
 
 ## The drawn summing core
 

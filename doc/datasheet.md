@@ -10,7 +10,7 @@ The figures of the whole circuit are in the README's results table. The tap weig
 
 A period starts on the rising edge of CLK. In period n, slot n mod 5 acquires the follower output on the bit lines that its tap codes select, one unit of each other slot is read into the OTA that PP selects, and the other OTA resets. A sample taken in period m appears in y[m+1] to y[m+4] through taps 0 to 3. OTA A's output is valid at the end of periods with PP high, OTA B's at the end of periods with PP low.
 
-After EN rises, the bias starts, BIASOK rises, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM. After 24 cycles the logic searches OTA A's and then OTA B's trim code, MSB first, one decision every 4 cycles and a majority of three strobes for the last two bits. CAL falls after the second search and DONE rises 6 cycles later. The logic takes 93 to 93 cycles from BIASOK to DONE (cosim_check). The output is calibrated and settled 570.5 ns after EN at tt, 640.6 ns at ss_cold and 530.5 ns at ff_hot, in each case at DONE (wake).
+After EN rises, the bias starts, BIASOK rises, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM. After 24 cycles the logic searches OTA A's and then OTA B's trim code, MSB first, one decision every 4 cycles and a majority of three strobes for the last two bits. CAL falls after the second search and DONE rises 6 cycles later. The logic takes about 93 cycles from BIASOK to DONE (cosim_check). The output is calibrated and settled 570.5 ns after EN at tt, 640.6 ns at ss_cold and 530.5 ns at ff_hot, in each case at DONE (wake).
 
 ## Gain
 
