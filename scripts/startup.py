@@ -129,8 +129,9 @@ def figures(record, case):
         times, values = samples(record, record[column], start)
         settle, final = settling(times, values, start, reference)
         found[f"{reference}_ns"] = 1e9 * settle
-        found[f"{reference}_error_mv"] = 1e3 * (record.at(column, used) - final)
-        found[f"{reference}_error_pct"] = 100 * (record.at(column, used) - final) / final
+        error = record.at(column, used) - final
+        found[f"{reference}_error_mv"] = 1e3 * error
+        found[f"{reference}_error_pct"] = 100 * error / final
     return found
 
 
