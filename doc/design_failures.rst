@@ -79,6 +79,14 @@ References still settling at BIASOK
 -----------------------------------
 With 1 um rppd strings, BIASOK rose while VTRH was still 47.6 mV low at ff_hot (24.5 mV at tt), and VTRL and VOCM took 155 and 115 ns to reach 1 % against BIASOK's 65 ns. Only the logic's wait before the search covered the gap. The VOCM and trim strings are now 3 um wide with 24 um gate switches, and the VCMI string 2 um wide with a 16 um switch, so their source resistance is a third and a half of what it was and the ratios stay. The strings draw about 0.4 mA more at 1.2 V. In the startup bench every reference now reaches 1 % within 105 ns of the start, and the row biasok_references holds each within 1 % at BIASOK (0.36 % at tt, 0.12 % at ss_cold and 0.58 % at ff_hot, signoff sim of startup before the last CI run). The error is read just before the first clock edge after BIASOK's rise, where the references are used. Read at BIASOK's own instant, VOCM at ff_hot showed 5.8 mV of the summers' switching ripple, which the first version of the figure counted.
 
+Finger widths in the drawn OTA
+------------------------------
+The first drawn OTA used 3 um fingers in the NMOS mirrors and 5 um in the tail, and the extracted core's output common mode came out 35.5 mV low. A DC check showed that 3 um NMOS fingers carry 4.5 % more current per um than the 2 um fingers of the replica, so the replica no longer matched the output branches. The layout now keeps the schematic's finger widths (2 um mirrors, 10 um tail fingers).
+
+Spur sample stopped by the solver (open)
+----------------------------------------
+In the last CI run, the second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, as the first trial code switched OTA A's trim array, so that sample gave no value. The same sample ran through in the run before, when the search was interleaved. No fix was tried yet; slower bridge edges on the trim lines are the first candidate. spur_cal stays in signoff/pending.
+
 Phase windows from the STROBE edge (open)
 -----------------------------------------
 The plan wants every ending phase to fall 150 to 250 ps after the STROBE edge, with TOP 60 to 100 ps ahead of ACQ. The phase generator times both STROBE and the ending phases with gate delays from the CLK pin, and STROBE follows the pin by 149 ps at ff_hot, 203 ps at tt and 319 ps at ss_cold, a ratio of 2.1 between the fast and slow corners. Any lead built from gates scales the same way, so a phase that falls 200 ps after STROBE at tt would fall about 145 ps after it at ff_hot and about 310 ps after it at ss_cold, outside a 100 ps window at both ends. The TOP lead alone spans 71 to 141 ps for the same reason. Meeting both windows needs a delay that does not follow the transistors, such as an RC from rppd and MIM or a delay line locked to CLK. Today the ending phases fall between 99 ps before and 75 ps after STROBE, AMP falls 23 to 30 ps after it while the comparator still integrates, and the comparator, cosim_check and spur rows are met with that timing. The rows stay in signoff/pending with these figures.
