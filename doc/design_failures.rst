@@ -83,9 +83,9 @@ Finger widths in the drawn OTA
 ------------------------------
 The first drawn OTA used 3 um fingers in the NMOS mirrors and 5 um in the tail, and the extracted core's output common mode came out 35.5 mV low. A DC check showed that 3 um NMOS fingers carry 4.5 % more current per um than the 2 um fingers of the replica, so the replica no longer matched the output branches. The layout now keeps the schematic's finger widths (2 um mirrors, 10 um tail fingers).
 
-Spur sample stopped by the solver (open)
-----------------------------------------
-In the last CI run, the second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, as the first trial code switched OTA A's trim array, so that sample gave no value. The same sample ran through in the run before, when the search was interleaved. No fix was tried yet; slower bridge edges on the trim lines are the first candidate. spur_cal stays in signoff/pending.
+Spur sample stopped by the solver
+---------------------------------
+The second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, so that sample gave no value. Rerun alone, it stopped at the same instant (270.841 ns) every time. It stops 0.84 ns into a period, as AMP of OTA A and RST of OTA B finish rising and OTA A's CMFB gates switch, while the logic's inputs sit at the rails. The step fell from 48 ps by a factor of 8 twelve times without a converged point, and ngspice named no node. On the run cut to 271.5 ns, gmin=1e-11 and itl4=50 stopped at the same instant. A shunt of 1e12 Ohm on every node, reltol=5e-4, 100 ps bridge edges and ngspice's default vntol (1e-6) and abstol (1e-12) each carried the run through, because each moves the time points before it. The whole-circuit and block decks now keep the default vntol and abstol, the only one of these that adds nothing to the circuit and costs about 3 % of CPU time. The deck's vntol=1e-5 and abstol=1e-10 had been chosen for speed and had given none. The cause inside the models was not found, so another sample may still stop this way.
 
 Phase windows from the STROBE edge (open)
 -----------------------------------------

@@ -12,8 +12,8 @@ from weights import MeasurementError  # noqa: E402
 from wake import HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, held, read_record, trajectory  # noqa: E402, F401
 
 FULL_SCALE_PEAK = 0.2       # V differential, half of 400 mVpp
-RECORD = 32                 # samples after calibration
-SIGNAL_BIN = 3              # the input lies at 3 fs/32
+RECORD = 16                 # samples after calibration
+SIGNAL_BIN = 1              # the input lies at fs/16
 WAIT_PERIODS = 24           # the logic's wait from CAL's rise to the first decision
 WAIT_WINDOW = (14, 24)      # periods after CAL rises, the end of the wait
 DECISIONS = 6
@@ -42,14 +42,14 @@ def window(record):
 
 
 def after(record):
-    """Tone at fs/2 against the signal at 3 fs/32, from 32 outputs after DONE; and the signal's peak-to-peak."""
+    """Tone at fs/2 against the signal at fs/16, from 16 outputs after DONE; and the signal's peak-to-peak."""
     first, last = window(record)
     samples = np.array([held(record, n) for n in range(first, last + 1)])
     spectrum = np.fft.rfft(samples) / RECORD
     signal = 2 * abs(spectrum[SIGNAL_BIN])
     tone = abs(spectrum[RECORD // 2])
     if signal < 1e-6:
-        raise MeasurementError("no signal at 3 fs/32 after calibration")
+        raise MeasurementError("no signal at fs/16 after calibration")
     return 20 * np.log10(max(tone, 1e-12) / signal), 2 * signal
 
 

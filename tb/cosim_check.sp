@@ -61,7 +61,7 @@ adrive [trima5_d trima4_d trima3_d trima2_d trima1_d trima0_d trimb5_d trimb4_d 
 * transient to just past DONE
 .tran 50p 1000n 0 0.5n uic
 * Use the whole-circuit solver settings. The offsets lie half a code from a step, far beyond their error.
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
 set num_threads=1

@@ -3,8 +3,8 @@ idle: supply current in power-down with CLK, PP and PTR running, held low from p
 * link sources and ADC loads
 .include harness.inc
 
-* enable low to 300 ns, high through start-up and operation, low again from 550 ns
-ven ens 0 pwl(0 0 300.3n 0 300.35n {vdd} 550.3n {vdd} 550.35n 0)
+* enable low to 300 ns, high through start-up and operation, low again from 450 ns
+ven ens 0 pwl(0 0 300.3n 0 300.35n {vdd} 450.3n {vdd} 450.35n 0)
 ren ens en 1k
 
 * logic outputs at their reset levels: CAL, SEL and DONE low, trims at mid-code
@@ -184,10 +184,10 @@ xdrvdone done_l done vdddrivers vss driver
 .include ../spice/summer.sp
 
 * transient: the clock and logic sources draw their own current, so only the supply branches are measured
-.tran 50p 810n 0 0.5n uic
+.tran 50p 710n 0 0.5n uic
 * Use ngspice's default solver here. With a zero-volt source in every supply branch, KLU took ten times the
 * CPU time after EN and stopped on a timestep too small during the supply ramp.
-.option reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save i(vdd) i(vbias) i(vinbuf) i(vline) i(vsummers) i(vcomparator) i(vphasegen) i(vdrivers) v(vdd) v(en) v(biasok)
 + v(lclk) v(ppl) v(strobe) v(comp) v(acq0) v(acqb0) v(top0) v(rd0) v(ampa) v(rsta) v(ampb) v(rstb)
 .control
@@ -199,8 +199,8 @@ let failed = 0
 * check that the core ran before EN fell
 let biasok_at = -1
 let lclk_swing = -1
-meas tran biasok_at when v(biasok)=half rise=1 from=300n to=550n
-meas tran lclk_swing pp v(lclk) from=500n to=550n
+meas tran biasok_at when v(biasok)=half rise=1 from=300n to=450n
+meas tran lclk_swing pp v(lclk) from=400n to=450n
 if biasok_at < 300n | lclk_swing < 0.9*supply
   echo "idle: the core never reached operation before EN fell"
   let failed = failed + 1
@@ -212,7 +212,7 @@ let worst = 0
 let switching = 0
 let swing_failures = 0
 let index = 0
-foreach start 250n 760n
+foreach start 250n 660n
   let index = index + 1
   if index = 1
     set case = held

@@ -192,7 +192,7 @@ xcbn adcbn vss cap_cmim w=11.5u l=11.5u m=1
 
 * Use the whole-circuit solver settings. Against the configuration's reltol=1e-4 they moved error_pct
 * by 0.005 % at ss_cold and took less than half the CPU time.
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
 save v(outap) v(outan) v(vocm)

@@ -18,7 +18,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient, held ADC samples written for the weight extraction
 .tran 50p {tstop} 0 0.5n uic
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save v(adcap) v(adcan) v(adcbp) v(adcbn)
 .control
 run

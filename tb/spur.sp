@@ -1,4 +1,4 @@
-spur: fs/2 tone before and after calibration, all tap bits on, a sine at 3 fs/32
+spur: fs/2 tone before and after calibration, all tap bits on, a sine at fs/16
 
 * link sources and ADC loads
 .include harness.inc
@@ -8,9 +8,10 @@ spur: fs/2 tone before and after calibration, all tap bits on, a sine at 3 fs/32
 ven ens 0 pwl(0 0 17.3n 0 17.35n {vdd})
 ren ens en 1k
 
-* sine at 3 fs/32 for about 400 mVpp differential at the output, 50 Ohm a side
-vinp inps 0 sin(0.85 0.074 18.75meg 0 0 20)
-vinn inns 0 sin(0.85 -0.074 18.75meg 0 0 20)
+* sine at fs/16 for about 400 mVpp differential at the output, 50 Ohm a side
+* Four taps of code 15 give 3.6 times one tap's weight at fs/16.
+vinp inps 0 sin(0.85 0.065 12.5meg 0 0 20)
+vinn inns 0 sin(0.85 -0.065 12.5meg 0 0 20)
 rinp inps inp 50
 rinn inns inn 50
 
@@ -21,8 +22,10 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 .include ../spice/baytap.sp
 
 * transient to the last output after DONE that the script reads; the record goes to scripts/spur.py
-.tran 50p 1100n 0 0.5n uic
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.tran 50p 1000n 0 0.5n uic
+* Keep ngspice's default vntol and abstol. With vntol=1e-5 and abstol=1e-10 the second mismatch sample at tt
+* stopped on a timestep too small at 270.8 ns.
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
@@ -36,12 +39,12 @@ stop when time > 100n
 run
 let half = vecmax(v(vdd))/2
 
-* run to DONE, then to the 32nd output after it
-* The script's window starts in the second period after DONE, and its last output is held 172.5 ns after DONE at most.
+* run to DONE, then to the 16th output after it
+* The script's window starts in the second period after DONE, and its last output is held 92.5 ns after DONE at most.
 delete all
 stop when v(done) > $&half
 resume
-let tail = time[length(time)-1] + 175n
+let tail = time[length(time)-1] + 95n
 delete all
 stop when time > $&tail
 resume

@@ -107,7 +107,7 @@ vpbias pmirror mid 0
 xmpbias pmirror xdut.pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 
 * Solver settings of the whole-circuit benches, well inside the 1 % bands measured here
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
 save v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
@@ -115,7 +115,7 @@ set wr_vecnames
 set wr_singlescale
 
 * supply ramp with EN high
-tran 50p 330n 0 0.5n uic
+tran 50p 260n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_ramp.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
@@ -123,7 +123,7 @@ wrdata startup_ramp.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.
 alterparam enramp=0
 alterparam ten=30n
 reset
-tran 50p 350n 0 0.5n uic
+tran 50p 290n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_enable.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
@@ -132,7 +132,7 @@ alterparam enramp=1
 alterparam tramp=300n
 alterparam ten=301n
 reset
-tran 50p 620n 0 0.5n uic
+tran 50p 420n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_slow.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 .endc

@@ -183,7 +183,7 @@ xcbn adcbn vss cap_cmim w=11.5u l=11.5u m=1
 
 * Use the whole-circuit solver settings. Against the configuration's reltol=1e-4 they moved the
 * largest step by 4 uV and DNL by 0.0002 LSB at ff_hot, at less than half the CPU time.
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
 save v(outap) v(outan) v(vtrh) v(vtrl)

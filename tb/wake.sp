@@ -46,7 +46,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 
 * transient to three output patterns past DONE; the record goes to scripts/wake.py
 .tran 50p 1200n 0 0.5n uic
-.option klu reltol=1e-3 vntol=1e-5 abstol=1e-10
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save v(vdd) v(en) v(xdut.biasok) v(xdut.cal) v(xdut.sel) v(done) v(adcap) v(adcan) v(adcbp) v(adcbn)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)

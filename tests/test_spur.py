@@ -32,7 +32,7 @@ def code_at(path, period):
 
 def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, amplitude=0.2, done_ns=600.0,
            periods=None, vdd=1.2, step_a=0.0031, step_b=0.0035, vtrh=0.7, vtrl=0.59, vocm=0.45, dip=None, slots=None):
-    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a 3 fs/32 signal after DONE.
+    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a signal at fs/16 after DONE.
 
     The offsets hold during the wait and the search, the residuals after the search, and slots adds an offset of
     its own to each slot phase during the search. A dip (start, stop, depth in V) pulls VTRL and VOCM down over
@@ -55,7 +55,7 @@ def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, am
             offsets = (offset_a + step_a * (code_a - 32) + slot, offset_b + step_b * (code_b - 32) + slot)
         else:
             offsets = (residual_a, residual_b)
-        signal = amplitude * np.cos(2 * np.pi * 3 / 32 * period + 0.3) if time > done_ns * 1e-9 else 0.0
+        signal = amplitude * np.cos(2 * np.pi * spur.SIGNAL_BIN / spur.RECORD * period + 0.3) if time > done_ns * 1e-9 else 0.0
         y = signal + offsets[period % 2]
         a = y if period % 2 == 0 else 0.1
         b = y if period % 2 else -0.1
@@ -95,7 +95,7 @@ def test_offsets_in_both_orders(a, b):
 
 @pytest.mark.parametrize("done_ns", [902.6, 1013.7])
 def test_window_follows_done(done_ns):
-    # Mark the outputs just outside the 32 after DONE, so a window off by one period moves the tone by dBs
+    # Mark the outputs just outside the window after DONE, so a window off by one period moves the tone by dBs
     table = record(residual_a=0.003, residual_b=-0.001, done_ns=done_ns)
     first, last = spur.window(table)
     assert first == int(np.ceil(done_ns / spur.PERIOD_NS)) + 1
@@ -123,8 +123,9 @@ def test_no_done_fails():
 
 
 def test_record_ending_too_soon_fails():
+    # The last output of the window is missing
     with pytest.raises(MeasurementError):
-        spur.after(record(done_ns=902.6, periods=200))
+        spur.after(record(done_ns=902.6, periods=int(np.ceil(902.6 / spur.PERIOD_NS)) + spur.RECORD))
 
 
 @pytest.mark.parametrize("step_a, step_b", [(0.0031, 0.0038), (0.0038, 0.0031)])
