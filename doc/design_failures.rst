@@ -85,7 +85,7 @@ The first drawn OTA used 3 um fingers in the NMOS mirrors and 5 um in the tail, 
 
 Spur sample stopped by the solver
 ---------------------------------
-The second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, so that sample gave no value. Rerun alone, it stopped at the same instant (270.841 ns) every time. It stops 0.84 ns into a period, as AMP of OTA A and RST of OTA B finish rising and OTA A's CMFB gates switch, while the logic's inputs sit at the rails. The step fell from 48 ps by a factor of 8 twelve times without a converged point, and ngspice named no node. On the run cut to 271.5 ns, gmin=1e-11 and itl4=50 stopped at the same instant. A shunt of 1e12 Ohm on every node, reltol=5e-4, 100 ps bridge edges and ngspice's default vntol (1e-6) and abstol (1e-12) each carried the run through, because each moves the time points before it. The whole-circuit and block decks now keep the default vntol and abstol, the only one of these that adds nothing to the circuit and costs about 3 % of CPU time. The deck's vntol=1e-5 and abstol=1e-10 had been chosen for speed and had given none. The cause inside the models was not found, so another sample may still stop this way.
+The second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, so that sample gave no value. In each of three reruns it stopped at the same instant, 270.841 ns. It stops 0.84 ns into a period, as AMP of OTA A and RST of OTA B finish rising and OTA A's CMFB gates switch, while the logic's inputs sit at the rails. The step fell from 48 ps by a factor of 8 twelve times without a converged point, and ngspice named no node. On the run cut to 271.5 ns, gmin=1e-11 and itl4=50 stopped at the same instant. A shunt of 1e12 Ohm on every node, reltol=5e-4, 100 ps bridge edges and ngspice's default vntol (1e-6) and abstol (1e-12) each carried the run through, because each moves the time points before it. The whole-circuit and block decks now keep the default vntol and abstol, the only one of these that adds nothing to the circuit and changes no timing. On the cut run, six runs side by side, it took 3 % more CPU time than the others that ran through. In the whole CI run that followed, a spur run took 19.7 to 25.7 CPU-minutes against 13.4 to 21.6 in the run before, but the comparator, phasegen and loop decks, which did not change, also took 20 to 40 % more, so the two runs do not separate the cost of the tolerances from the machine's load. All nine samples ran through in that CI run. The cause inside the models was not found, so another sample may still stop this way.
 
 Phase windows from the STROBE edge (open)
 -----------------------------------------
@@ -97,12 +97,16 @@ The comparator's input-referred noise, estimated from the input pair's gm integr
 
 CI over its CPU budget (open)
 -----------------------------
-A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Four attempts were made, each measured on its own:
+A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Five attempts were made, each measured on its own:
 
 1. Giving every transient a largest step of 0.5 ns in place of the 50 ps that `.tran 50p T` pins. The taps bench at tt took 9.7 CPU-minutes instead of 17.4, and no weight moved by more than 0.036 %FS.
 2. Solver settings, on the taps deck at tt cut to 150 ns (105 s of CPU, 2301 time points, 8501 iterations). chgtol=1e-13 cut the time points to 1514, but the full taps run then moved error_pct from 0.77 to 0.98 %FS (2.05 %FS with 1e-12), so it was dropped. Trapezoidal integration (85 s) and trtol=14 (92 s) gave less. vntol=1e-4 and abstol=1e-9 changed nothing. Smooth tanh-shaped clock and pointer sources in place of the 50 ps pulses took fewer time points (1798) but more iterations (11779) and 138 s. Most time points follow the sources' breakpoints, about 12 for each 50 ps edge.
 3. The block decks settle, trim and cosim_check now use the whole-circuit benches' reltol=1e-3 in place of 1e-4. settle's error at ss_cold moved from 0.534 to 0.529 % (3.1 CPU-minutes), trim's largest step at ff_hot from 3.811 to 3.807 mV (5.1 CPU-minutes), and cosim_check's codes and cycle counts did not move (2.7 CPU-minutes, from about 8). The wait before the search is now 24 cycles instead of 40, which the references allow now that they settle before BIASOK.
 
 4. Searching both OTAs at once, each on its own periods, with SEL switching the comparator to the amplifying OTA at every mid-period. BIASOK to DONE took 64 cycles instead of 109, and wake at tt took 9.6 CPU-minutes instead of about 18. In the whole CI run that followed, spur_cal missed at ff_hot on one sample (-37.65 dBc). Its record shows OTA A settling at -1.7 mV and OTA B at -6.4 mV of held output, 4.7 mV apart with a 3.8 mV step, because the comparator's threshold differed by a few mV between the two mux paths. The mux now switched every period, so its charge lands on the amplifying OTA's output in mid-amplify, and at ff_hot the low loop gain leaves part of it at the strobe. SEL was returned to one OTA for each whole search, which kept both OTAs within one step on all nine samples of the CI run before, and only the shorter wait was kept.
+
+5. Shorter records, and a measurement of where a whole-circuit run spends its time. The start-up cases now end at 260, 290 and 420 ns instead of 330, 350 and 620, and bias_startup (69.9 to 94.9 ns) and biasok_references (0.12 to 0.58 %) did not move. spur reads 16 outputs of a sine at fs/16 in place of 32 outputs at 3 fs/32, so each of its nine runs ends 80 ns sooner, and idle runs 150 ns of operation before EN falls instead of 250. On the wake deck at tt cut to 160 ns, ngspice took 17.8 time points per ns after start-up and 3.8 Newton iterations per point, and 90 % of its time went to loading the matrix, three quarters of that inside the PSP model (perf). maxord=3, vntol=1e-4 and abstol=1e-9 changed the iterations by less than 2 %. The extracted core costs about a quarter more than its schematic, because Magic extracts every finger as a device (208 in each OTA against 25 instances). Four runs side by side took 27 % more CPU time each than one run alone.
+
+These figures set a floor. Each spur run has to power up, calibrate and read its outputs, about 600 ns of the whole circuit at about 1.3 CPU-seconds per ns, so the nine spur runs alone need about 120 CPU-minutes, and wake, taps and taps_full add about 100 more. The budget cannot be met with the rows' runs on this simulator without a faster calibration or fewer whole-circuit runs. The CI run with these changes took 556 CPU-minutes of user time and 82 minutes on 8 cores, against 476 and 67 before. The decks that did not change took 20 to 40 % more CPU time than in the run before, so the machine's load moved the total as much as the changes did.
 
 The nine spur runs, the three start-up runs of the core and the two taps_full halves still take most of CI's time. The README gives the CPU time of the last whole run, and signoff/pending keeps the item open with that figure.

@@ -186,7 +186,7 @@ A review of the first circuit's netlists and benches, with short block decks at 
    * - R9
      - CI took 420 CPU-minutes, with the largest transient step pinned at 50 ps and each taps_full half at 41 minutes.
      - serious
-     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods.
+     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods. CI still takes more than its budget, and ci_budget in signoff/pending keeps it open.
      - The README's table of CPU times.
    * - R10
      - The pending list claimed that the fault check reruns the whole clean specification.

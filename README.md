@@ -22,17 +22,17 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 ## Results
 
-Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit d0a5d42, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending. The second spur sample at tt stopped with a 'timestep too small' error and gave no value, so spur_cal stands in signoff/pending with the other eight samples' figures.
+Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit 9301c76, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
 | Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.60 %FS | | | taps_full, code_half 0 and 1 | schematic, core extracted |
 | Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.80 %FS | 0.57 %FS | 1.69 %FS | taps | schematic, core extracted |
 | Common full-scale tap gain (reported) | | 0.413 V/V | 0.424 V/V | 0.380 V/V | taps | schematic, core extracted |
-| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.16 % | 0.53 % | 0.17 % | settle | schematic, core extracted |
+| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.16 % | 0.55 % | 0.17 % | settle | schematic, core extracted |
 | Output common mode from VOCM, end of amplify 200 ns after EN (reported) | | -1.9 mV | -0.5 mV | 16.0 mV | settle | schematic, core extracted |
-| fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -44.3 dBc (2 of 3 samples) | -50.1 dBc | -48.5 dBc | spur | schematic, core extracted |
-| fs/2 tone before calibration, worst of the samples (reported) | | -31.4 dBc | -32.5 dBc | -30.5 dBc | spur | schematic, core extracted |
+| fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -44.2 dBc | -51.1 dBc | -47.5 dBc | spur | schematic, core extracted |
+| fs/2 tone before calibration, worst of the samples (reported) | | -31.4 dBc | -32.6 dBc | -30.5 dBc | spur | schematic, core extracted |
 | Enable to a calibrated and settled output (wake_time) | at most 1000 ns | 570.5 ns | 640.6 ns | 530.5 ns | wake | schematic, core extracted |
 | Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 7.04 uA (3.24 uA of transistors, 3.8 uA logic estimate) | idle | schematic, core extracted; logic estimated |
 | Power at 200 MS/s (power) | at most 15 mW | 6.23 mW | | | taps | schematic, core extracted |
@@ -61,30 +61,30 @@ layout/draw.tcl draws ota and cmfb in Magic with the kit's device generators. Th
 | ota | 1798.8 um2 | no error | match | 289 fF |
 | cmfb | 1409.5 um2 | no error | match | 121 fF |
 
-settle on the extracted core gives 0.163 % at tt, 0.531 % at ss_cold and 0.174 % at ff_hot (signoff/sumcore.toml, at most 1 %). signoff holds that row on the schematic, and lists it as open, while the bench's neighbours (bias, inbuf, tapdac, shunit, trimdac, phasegen) have no layout, so signoff/sumcore.toml ends SIGNOFF OPEN. The planted fault tests/faults/ota_stray_via.patch shorts OUTP to its cascode source with a stray via, and lvs catches it.
+settle on the extracted core gives 0.163 % at tt, 0.555 % at ss_cold and 0.174 % at ff_hot (signoff/sumcore.toml, at most 1 %). signoff holds that row on the schematic, and lists it as open, while the bench's neighbours (bias, inbuf, tapdac, shunit, trimdac, phasegen) have no layout, so signoff/sumcore.toml ends SIGNOFF OPEN. The planted fault tests/faults/ota_stray_via.patch shorts OUTP to its cascode source with a stray via, and lvs catches it.
 
 ## CPU time
 
-Each ngspice run is one thread. The whole of `.ci/run` took 476 CPU-minutes of user time and 67 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not yet fit a 2-core machine's 120 minutes; signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate:
+Each ngspice run is one thread. The whole of `.ci/run` took 556 CPU-minutes of user time and 82 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not fit a 2-core machine's 120 minutes, and signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate. Decks that did not change since the run before (comparator, phasegen, loop) took 20 to 40 % more CPU time in this run, so the machine's load moves these figures by that much. A whole-circuit run takes about 22 CPU-minutes per simulated microsecond when it runs alone (the wake deck at tt, cut to 160 ns), and more beside seven others.
 
 | Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
 |---|---|---|---|---|
-| baytap | spur | 9 | 13.4 to 21.6 | 166.1 |
-| baytap | startup | 3 | 22.1 | 66.9 |
-| baytap | wake | 3 | 16.4 to 22.7 | 57.9 |
-| baytap | taps | 3 | 14.6 to 15.3 | 44.8 |
-| baytap | taps_full | 2 | 21.2 | 42.8 |
-| baytap | trim | 3 | 7.6 | 23.6 |
-| baytap | settle | 3 | 4.7 | 14.8 |
-| sumcore | settle | 3 | 4.4 | 13.8 |
-| baytap | idle | 1 | 12.5 | 12.5 |
-| baytap | comparator | 3 | 2.8 | 8.7 |
-| baytap | cosim_check | 3 | 2.4 to 3.1 | 8.3 |
-| baytap | phasegen | 3 | 1.3 | 4.4 |
-| baytap | loop | 3 | 1.2 | 3.9 |
-| baytap | inbuf | 3 | 0.3 | 1.1 |
-| baytap | noise | 3 | 0.2 | 0.6 |
-| both | flow, logic, DRC, LVS, extraction and other tools | | | 2.0 |
+| baytap | spur | 9 | 19.7 to 25.7 | 197.4 |
+| baytap | wake | 3 | 20.4 to 26.2 | 69.7 |
+| baytap | startup | 3 | 19.4 to 19.7 | 58.6 |
+| baytap | taps_full | 2 | 27.7 to 27.8 | 55.5 |
+| baytap | taps | 3 | 17.6 to 18.1 | 53.8 |
+| baytap | trim | 3 | 9.6 to 10.1 | 29.3 |
+| baytap | settle | 3 | 5.6 to 5.8 | 17.0 |
+| sumcore | settle | 3 | 5.2 to 5.3 | 15.7 |
+| baytap | cosim_check | 3 | 3.8 to 5.9 | 15.5 |
+| baytap | idle | 1 | 12.7 | 12.7 |
+| baytap | comparator | 3 | 3.9 to 4.0 | 11.8 |
+| baytap | phasegen | 3 | 1.7 to 2.0 | 5.5 |
+| baytap | loop | 3 | 1.4 to 1.5 | 4.4 |
+| baytap | inbuf | 3 | 0.4 to 0.5 | 1.2 |
+| baytap | noise | 3 | 0.2 | 0.7 |
+| both | flow, logic, DRC, LVS, extraction, pytest and other tools | | | 2.5 |
 
 ## Using it
 

@@ -26,16 +26,16 @@ Every figure below comes from the same `signoff run` as the README's results tab
 | bias | BIASOK rise after EN | 103.2 ns | 177.8 ns | 65.5 ns | startup |
 | bias | NBIAS unit current | 10.0 uA | 6.7 uA | 14.3 uA | startup |
 | references | slowest reference to 1 % after the start | 74.9 ns | 104.9 ns | 54.9 ns | startup |
-| references | largest error at BIASOK's rise, of the final value | 0.36 % | 0.12 % | 0.58 % | startup |
-| references | VTRH - VTRL during the search (spur samples) | 122 to 128 mV | 109 to 115 mV | 132 to 142 mV | spur |
-| references | VOCM during the search | 0.450 to 0.455 V | 0.403 to 0.408 V | 0.494 to 0.503 V | spur |
+| references | largest error at BIASOK's rise, of the final value | 0.35 % | 0.12 % | 0.58 % | startup |
+| references | VTRH - VTRL during the search (spur samples) | 121 to 129 mV | 109 to 115 mV | 132 to 142 mV | spur |
+| references | VOCM during the search | 0.448 to 0.455 V | 0.402 to 0.408 V | 0.494 to 0.503 V | spur |
 | inbuf | gain | 0.852 | 0.858 | 0.852 | inbuf |
 | inbuf | output common mode at 0.85 V input, in operation and in calibration | 0.349 V | 0.282 V | 0.412 V | inbuf |
 | inbuf | current per follower | 252 uA | 162 uA | 369 uA | inbuf |
 | phasegen | ending phases fall after the STROBE edge | -53 to 59 ps | -99 to 75 ps | -38 to 49 ps | phasegen |
 | phasegen | TOP lead over ACQ | 94 ps | 141 ps | 72 ps | phasegen |
 | phasegen | STROBE after the CLK pin | 203 ps | 319 ps | 149 ps | phasegen |
-| summer | settling error at the end of the 5 ns amplify phase | 0.16 % | 0.53 % | 0.17 % | settle |
+| summer | settling error at the end of the 5 ns amplify phase | 0.16 % | 0.55 % | 0.17 % | settle |
 | summer | output common mode from VOCM, 200 ns after EN | -1.9 mV | -0.5 mV | 16.0 mV | settle |
 | summer | differential and common-mode phase margin | 90.2 and 92.8 deg | 92.4 and 88.1 deg | 99.0 and 108.0 deg | loop |
 | summer | integrated output noise, an estimate from .noise with sampled kT/C added | 755 uVrms | 649 uVrms | 853 uVrms | noise |
