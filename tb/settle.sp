@@ -190,8 +190,9 @@ xcan adcan vss cap_cmim w=11.5u l=11.5u m=1
 xcbp adcbp vss cap_cmim w=11.5u l=11.5u m=1
 xcbn adcbn vss cap_cmim w=11.5u l=11.5u m=1
 
-* Use the whole-circuit solver settings. Against the configuration's reltol=1e-4 they moved error_pct
-* by 0.005 % at ss_cold and took less than half the CPU time.
+* Use the whole-circuit solver settings. With vntol=1e-5 and abstol=1e-10, reltol=1e-3 moved error_pct by
+* 0.005 % at ss_cold against the configuration's reltol=1e-4, at less than half the CPU time. With the
+* default vntol and abstol below, ss_cold gives 0.555 % against 0.529 %.
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control

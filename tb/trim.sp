@@ -181,8 +181,9 @@ xcan adcan vss cap_cmim w=11.5u l=11.5u m=1
 xcbp adcbp vss cap_cmim w=11.5u l=11.5u m=1
 xcbn adcbn vss cap_cmim w=11.5u l=11.5u m=1
 
-* Use the whole-circuit solver settings. Against the configuration's reltol=1e-4 they moved the
-* largest step by 4 uV and DNL by 0.0002 LSB at ff_hot, at less than half the CPU time.
+* Use the whole-circuit solver settings. With vntol=1e-5 and abstol=1e-10, reltol=1e-3 moved the largest
+* step by 4 uV and DNL by 0.0002 LSB at ff_hot against the configuration's reltol=1e-4, at less than half
+* the CPU time. The default vntol and abstol below left the span, step and DNL as they were.
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
