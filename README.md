@@ -65,7 +65,7 @@ settle on the extracted core gives 0.163 % at tt, 0.555 % at ss_cold and 0.174 %
 
 ## CPU time
 
-Each ngspice run is one thread. The whole of `.ci/run` took 556 CPU-minutes of user time and 82 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not fit a 2-core machine's 120 minutes, and signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate. Decks that did not change since the run before (comparator, phasegen, loop) took 20 to 40 % more CPU time in this run, so the machine's load moves these figures by that much. A whole-circuit run takes about 22 CPU-minutes per simulated microsecond when it runs alone (the wake deck at tt, cut to 160 ns), and more beside seven others.
+Each ngspice run is one thread. The whole of `.ci/run` took 556 CPU-minutes of user time and 82 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not fit a 2-core machine's 120 minutes, and signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate. Decks that did not change since the run before (comparator, phasegen, loop) took 20 to 40 % more CPU time in this run, so the machine's load moves these figures by that much. A second `.ci/run` of the same circuit, in a clean clone of dc4d1f1, took 507 CPU-minutes and 73 minutes and gave the same figures. A whole-circuit run takes about 22 CPU-minutes per simulated microsecond when it runs alone (the wake deck at tt, cut to 160 ns), and more beside seven others.
 
 | Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
 |---|---|---|---|---|
