@@ -20,6 +20,7 @@ CELLS := inbuf tapdac shunit ota cmfb trimdac comparator phasegen bias
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 COSIM := $(BUILD)/cal_cosim.so
 GDS := $(BUILD)/gds/ota.gds $(BUILD)/gds/cmfb.gds
+MERGED := $(BUILD)/merged/ota.spice $(BUILD)/merged/cmfb.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -31,9 +32,9 @@ C1 ?= -8
 C2 ?= 4
 C3 ?= -2
 
-.PHONY: all cells cosim gds layout sim cal crossings check clean
+.PHONY: all cells cosim gds merged layout sim cal crossings check clean
 
-all: cells cosim gds
+all: cells cosim gds merged
 
 cells: $(NETLISTS)
 
@@ -61,9 +62,19 @@ $(GDS) &: layout/draw.tcl
 	@mkdir -p $(BUILD)/gds
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > $(BUILD)/gds/draw.log 2>&1 || { tail -20 $(BUILD)/gds/draw.log; exit 1; }
 
+# extract the core finger by finger into build/extracted and merge parallel fingers into build/merged
+# signoff copies a configuration's own netlist in place of extracting, so Magic's netlist is asked for
+# through layout/fingers.toml, which names none.
+merged: $(MERGED)
+
+$(MERGED) &: $(GDS) $(BUILD)/cells/ota.spice $(BUILD)/cells/cmfb.spice layout/merge.py layout/fingers.toml
+	@mkdir -p $(BUILD)/merged
+	signoff extract layout/fingers.toml ota cmfb --out $(BUILD)/merged/extract
+	for cell in ota cmfb; do python3 layout/merge.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
+
 # draw the core, plot it, sign it off from its extraction, and print the extracted settle figure
 # The plot needs a Python with the klayout module, named by PYTHON_EXE on the chip machines.
-layout: cells gds
+layout: cells gds merged
 	$${PYTHON_EXE:-python3} layout/plot.py
 	signoff run signoff/sumcore.toml
 	@echo "extracted summing core, settle_error at each corner:"

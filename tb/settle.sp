@@ -2,6 +2,18 @@ summing amplifier settling from rest, with its bias, phases and input path
 .include spice/slot.sp
 .include spice/summer.sp
 
+* leaf cells, as netlisted by make cells
+* signoff replaces the include of any cell that a configuration lists with its own netlist, so the drawn
+* summing core's configuration lists only ota and cmfb and the neighbours come from here.
+.include build/cells/bias.spice
+.include build/cells/inbuf.spice
+.include build/cells/tapdac.spice
+.include build/cells/shunit.spice
+.include build/cells/trimdac.spice
+.include build/cells/phasegen.spice
+.include build/cells/ota.spice
+.include build/cells/cmfb.spice
+
 * Every clock line and the input stop at tfreeze, after the clock's falling edge in the
 * measured period, so that amplify phase runs on for the settled value.
 .param tfreeze=223n
