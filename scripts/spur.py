@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""fs/2 spur of the ping-pong outputs before and after calibration."""
+"""fs/2 spur before and after calibration, and the wake time, from one calibration run."""
 
 import os
 import sys
@@ -9,17 +9,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from weights import MeasurementError  # noqa: E402
-from wake import HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, held, read_record, trajectory  # noqa: E402, F401
+from wake import (HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, held, last_period, read_record,  # noqa: E402, F401
+                  ready, trajectory)
 
 FULL_SCALE_PEAK = 0.2       # V differential, half of 400 mVpp
-RECORD = 16                 # samples after calibration
-SIGNAL_BIN = 1              # the input lies at fs/16
+RECORD = 20                 # samples after calibration, one period of the input
+SIGNAL_BIN = 1              # the input lies at fs/20
+COMPARED = 2                # input periods after DONE that the wake figure compares
 WAIT_PERIODS = 24           # the logic's wait from CAL's rise to the first decision
 WAIT_WINDOW = (14, 24)      # periods after CAL rises, the end of the wait
 DECISIONS = 6
 SAME_SLOTS = 10             # periods after which one OTA reads the same slots again
 REFERENCE_COLUMNS = ("v(xdut.xcore.vtrh)", "v(xdut.xcore.vtrl)", "v(xdut.xcore.vocm)")
-COLUMNS = ("time", "v(vdd)") + OUTPUT_COLUMNS + ("v(xdut.cal)", "v(done)") + TRIM_COLUMNS + REFERENCE_COLUMNS
+COLUMNS = ("time", "v(vdd)", "v(en)", "v(xdut.biasok)") + OUTPUT_COLUMNS + ("v(xdut.cal)", "v(done)") + TRIM_COLUMNS + REFERENCE_COLUMNS
 
 
 def read_table(path):
@@ -36,20 +38,26 @@ def before(record):
 
 
 def window(record):
-    """First and last period of the record after calibration."""
+    """First and last period read after DONE: two input periods from the second period after DONE."""
     first = int(np.ceil(crossing(record, "v(done)") * 1e9 / PERIOD_NS)) + 1
-    return first, first + RECORD - 1
+    last = first + COMPARED * RECORD - 1
+    missing = last - last_period(record)
+    if missing > 0:
+        raise MeasurementError(f"the record ends at {record.end * 1e9:.1f} ns, {missing} output(s) short of "
+                               f"{COMPARED} input periods after DONE (period {last}, held at "
+                               f"{(last + 1) * PERIOD_NS + HOLD_NS:.1f} ns)")
+    return first, last
 
 
 def after(record):
-    """Tone at fs/2 against the signal at fs/16, from 16 outputs after DONE; and the signal's peak-to-peak."""
-    first, last = window(record)
-    samples = np.array([held(record, n) for n in range(first, last + 1)])
+    """Tone at fs/2 against the signal at fs/20, from the first 20 outputs of the window; and the signal's peak-to-peak."""
+    first = window(record)[0]
+    samples = np.array([held(record, n) for n in range(first, first + RECORD)])
     spectrum = np.fft.rfft(samples) / RECORD
     signal = 2 * abs(spectrum[SIGNAL_BIN])
     tone = abs(spectrum[RECORD // 2])
     if signal < 1e-6:
-        raise MeasurementError("no signal at fs/16 after calibration")
+        raise MeasurementError("no signal at fs/20 after calibration")
     return 20 * np.log10(max(tone, 1e-12) / signal), 2 * signal
 
 
@@ -105,6 +113,7 @@ def main(argv):
         tone_after, swing = after(record)
         trims = steps(record)
         span_min, span_max, common_min, common_max = references(record)
+        figures = ready(record, RECORD)
     except MeasurementError as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
@@ -119,6 +128,8 @@ def main(argv):
     print(f"trim_span_max_mv = {span_max * 1000:.4g}")
     print(f"vocm_min_v = {common_min:.4g}")
     print(f"vocm_max_v = {common_max:.4g}")
+    for name in ("biasok_ns", "done_ns", "settle_ns", "ready_ns", "pattern_change_mv"):
+        print(f"{name} = {figures[name]:.5g}")
     return 0
 
 

@@ -76,7 +76,8 @@ def crossing(record, name, rising=True, after=0.0):
 def held(record, period):
     """Differential output of the period's OTA (A in even periods) as held by its ADC."""
     time = ((period + 1) * PERIOD_NS + HOLD_NS) * 1e-9
-    if not record.time[0] <= time <= record.end:
+    # The record may end at the last held sample, so allow the grid's rounding there
+    if not record.time[0] <= time <= record.end + 1e-12:
         raise MeasurementError(f"period {period} lies outside the record ({record.end * 1e9:.1f} ns)")
     positive, negative = ("v(adcap)", "v(adcan)") if period % 2 == 0 else ("v(adcbp)", "v(adcbn)")
     return float(np.interp(time, record.time, record[positive]) - np.interp(time, record.time, record[negative]))
@@ -114,30 +115,37 @@ def trajectory(record, ota, start):
     return path
 
 
-def ready(record):
-    """Wake figures in ns from EN: BIASOK, DONE, the last exit from the band, ready, and the tail's agreement in V."""
+def ready(record, pattern=PATTERN):
+    """Wake figures in ns from EN: BIASOK, DONE, the last exit from the band, ready, and the tail's agreement in mV.
+
+    pattern is the input's period in clock periods, which the held outputs repeat. It must be even, so that each
+    phase of the input stays on one OTA."""
+    if pattern % 2:
+        raise ValueError(f"an input period of {pattern} clock periods alternates its phases between the OTAs")
     enable = crossing(record, "v(en)")
     biasok = crossing(record, "v(xdut.biasok)", after=enable)
     done = crossing(record, "v(done)", after=enable)
     first = int(np.ceil(enable * 1e9 / PERIOD_NS - 1e-9))
     last = last_period(record)
-    compared = last - 2 * PATTERN + 1
+    compared = last - 2 * pattern + 1
     if compared * PERIOD_NS * 1e-9 < done:
         raise MeasurementError(f"the record ends {(record.end - done) * 1e9:.1f} ns after DONE, short of two whole patterns")
     periods = np.arange(first, last + 1)
     samples = np.array([held(record, period) for period in periods])
 
-    # Reference each output and slot phase to its last sample
-    final = {period % PATTERN: sample for period, sample in zip(periods[-PATTERN:], samples[-PATTERN:])}
-    if min(abs(value) for value in final.values()) <= BAND:
-        raise MeasurementError("the output pattern lies within the band around zero in some phase, so nothing settles")
-    change = float(np.max(np.abs(samples[-PATTERN:] - samples[-2 * PATTERN:-PATTERN])))
+    # Reference each output and phase of the input to its last sample
+    final = {period % pattern: sample for period, sample in zip(periods[-pattern:], samples[-pattern:])}
+    for parity, ota in enumerate(OTAS):
+        if max(abs(value) for phase, value in final.items() if phase % 2 == parity) <= BAND:
+            raise MeasurementError(f"OTA {ota.upper()}'s output lies within the band around zero in every phase, so nothing settles")
+    change = float(np.max(np.abs(samples[-pattern:] - samples[-2 * pattern:-pattern])))
     if change > AGREEMENT:
         raise MeasurementError(f"the last two patterns differ by {change * 1000:.3f} mV, more than {AGREEMENT * 1000:g} mV")
 
     # Find the last held sample outside the band
-    outside = [period for period, sample in zip(periods, samples) if abs(sample - final[period % PATTERN]) > BAND]
-    exit_time = (outside[-1] + 1) * PERIOD_NS * 1e-9 if outside else enable
+    # The next period's output is the first settled one, and it is valid only at the end of that period.
+    outside = [period for period, sample in zip(periods, samples) if abs(sample - final[period % pattern]) > BAND]
+    exit_time = (outside[-1] + 2) * PERIOD_NS * 1e-9 if outside else enable
     return {
         "biasok_ns": (biasok - enable) * 1e9,
         "done_ns": (done - enable) * 1e9,

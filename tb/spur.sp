@@ -1,4 +1,4 @@
-spur: fs/2 tone before and after calibration, all tap bits on, a sine at fs/16
+spur: fs/2 tone before and after calibration and the wake time, all tap bits on, a sine at fs/20
 
 * link sources and ADC loads
 .include harness.inc
@@ -8,10 +8,12 @@ spur: fs/2 tone before and after calibration, all tap bits on, a sine at fs/16
 ven ens 0 pwl(0 0 17.3n 0 17.35n {vdd})
 ren ens en 1k
 
-* sine at fs/16 for about 400 mVpp differential at the output, 50 Ohm a side
-* Four taps of code 15 give 3.6 times one tap's weight at fs/16.
-vinp inps 0 sin(0.85 0.065 12.5meg 0 0 20)
-vinn inns 0 sin(0.85 -0.065 12.5meg 0 0 20)
+* sine at fs/20 for about 400 mVpp differential at the output, 50 Ohm a side
+* Four taps of code 15 give 3.76 times one tap's weight at fs/20. The input's period of 20 clock periods holds
+* two whole rotations of the five slots and the two OTAs, so every output repeats exactly one input period later
+* and slot mismatch does not enter the agreement of the last two periods. Only the 10th harmonic falls on fs/2.
+vinp inps 0 sin(0.85 0.0627 10meg 0 0 20)
+vinn inns 0 sin(0.85 -0.0627 10meg 0 0 20)
 rinp inps inp 50
 rinn inns inn 50
 
@@ -22,11 +24,11 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 .include ../spice/baytap.sp
 
 * transient to the last output after DONE that the script reads; the record goes to scripts/spur.py
-.tran 50p 1000n 0 0.5n uic
+.tran 50p 1200n 0 0.5n uic
 * Keep ngspice's default vntol and abstol. With vntol=1e-5 and abstol=1e-10 the second mismatch sample at tt
 * stopped on a timestep too small at 270.8 ns.
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
-.save v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
+.save v(vdd) v(en) v(xdut.biasok) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
 + v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)
@@ -39,12 +41,16 @@ stop when time > 100n
 run
 let half = vecmax(v(vdd))/2
 
-* run to DONE, then to the 16th output after it
-* The script's window starts in the second period after DONE, and its last output is held 92.5 ns after DONE at most.
+* run to DONE, then to the last output that the script reads
+* The script reads two input periods of 20 outputs from the second period after DONE, so its last output is that of
+* period ceil(DONE/5 ns) + 40, held 2.5 ns into the next period at 5 ns ceil(DONE/5 ns) + 207.5 ns. DONE's crossing
+* is interpolated between the points around it as the script takes it, so the record ends no later than needed.
 delete all
 stop when v(done) > $&half
 resume
-let tail = time[length(time)-1] + 95n
+let stopped = length(time) - 1
+let crossed = time[stopped-1] + (half - v(done)[stopped-1])*(time[stopped] - time[stopped-1])/(v(done)[stopped] - v(done)[stopped-1])
+let tail = 5n*ceil(crossed/5n) + 207.5n
 delete all
 stop when time > $&tail
 resume
@@ -53,7 +59,7 @@ resume
 * Write the points as simulated, because linearize pads a stopped run with zeros up to the end of .tran.
 set wr_singlescale
 set wr_vecnames
-wrdata spur.dat v(vdd) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
+wrdata spur.dat v(vdd) v(en) v(xdut.biasok) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
 + v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)

@@ -7,6 +7,8 @@ from weights import MeasurementError
 
 T = spur.PERIOD_NS * 1e-9
 CAL_PERIOD = 11
+EN_NS, BIASOK_NS = 17.35, 47.35
+COLUMN = {name: index for index, name in enumerate(spur.COLUMNS)}
 
 
 def trials(offset, step, first):
@@ -30,23 +32,36 @@ def code_at(path, period):
     return [code for start, code in path if start <= period][-1] if period >= path[0][0] else 32
 
 
+def edge(at, time, vdd):
+    """A logic edge ramped over 8 ns, so that interpolation between the fixture's points finds its crossing exactly."""
+    return vdd * np.clip(0.5 + (at - time) / 8e-9, 0.0, 1.0)
+
+
+def last_read(done_ns):
+    """Last period of the two input periods that the script reads after DONE."""
+    return int(np.ceil(done_ns / spur.PERIOD_NS)) + 2 * spur.RECORD
+
+
 def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, amplitude=0.2, done_ns=600.0,
-           periods=None, vdd=1.2, step_a=0.0031, step_b=0.0035, vtrh=0.7, vtrl=0.59, vocm=0.45, dip=None, slots=None):
-    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a signal at fs/16 after DONE.
+           periods=None, vdd=1.2, step_a=0.0031, step_b=0.0035, vtrh=0.7, vtrl=0.59, vocm=0.45, dip=None, slots=None,
+           signal_ns=None, late=()):
+    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a signal at fs/20 from signal_ns.
 
     The offsets hold during the wait and the search, the residuals after the search, and slots adds an offset of
     its own to each slot phase during the search. A dip (start, stop, depth in V) pulls VTRL and VOCM down over
-    those periods. The supply ramps up first with DONE and CAL at half of it, as an
-    undefined logic output does."""
+    those periods, and late holds (period, deviation in V) added to single outputs. The signal's phases lie half a
+    step off its zeros, so every phase leaves the band around the offsets. The signal starts at DONE
+    unless signal_ns is given, and the record ends at the last output that the script reads unless periods is
+    given. The supply ramps up first with DONE and CAL at half of it, as an undefined logic output does."""
     residual_a = offset_a if residual_a is None else residual_a
     residual_b = offset_b if residual_b is None else residual_b
-    done_period = int(np.ceil(done_ns / spur.PERIOD_NS))
-    periods = periods or done_period + spur.RECORD + 4
+    signal_ns = done_ns if signal_ns is None else signal_ns
+    periods = periods or last_read(done_ns) + 1
     path_a = trials(offset_a, step_a, CAL_PERIOD + spur.WAIT_PERIODS + 2)
     path_b = trials(offset_b, step_b, CAL_PERIOD + spur.WAIT_PERIODS + 45)
     cal_fall = (CAL_PERIOD + spur.WAIT_PERIODS + 90) * T + 2.6e-9
-    rows = [(time * 1e-9, vdd * time / 4) + (0,) * 4 + (vdd * time / 8,) * 2 + (0,) * 12 + (vtrh, vtrl, vocm)
-            for time in (0.0, 1.0, 2.0, 3.0)]
+    rows = [(time * 1e-9, vdd * time / 4, 0, vdd * time / 8) + (0,) * 4 + (vdd * time / 8,) * 2 + (0,) * 12
+            + (vtrh, vtrl, vocm) for time in (0.0, 1.0, 2.0, 3.0)]
     for period in range(periods):
         time = (period + 1) * T + spur.HOLD_NS * 1e-9
         code_a, code_b = code_at(path_a, period), code_at(path_b, period)
@@ -55,8 +70,8 @@ def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, am
             offsets = (offset_a + step_a * (code_a - 32) + slot, offset_b + step_b * (code_b - 32) + slot)
         else:
             offsets = (residual_a, residual_b)
-        signal = amplitude * np.cos(2 * np.pi * spur.SIGNAL_BIN / spur.RECORD * period + 0.3) if time > done_ns * 1e-9 else 0.0
-        y = signal + offsets[period % 2]
+        signal = amplitude * np.cos(np.pi * spur.SIGNAL_BIN * (2 * period + 1) / spur.RECORD) if time > signal_ns * 1e-9 else 0.0
+        y = signal + offsets[period % 2] + sum(deviation for at, deviation in late if at == period)
         a = y if period % 2 == 0 else 0.1
         b = y if period % 2 else -0.1
         low = dip[2] if dip and dip[0] <= period < dip[1] else 0.0
@@ -64,7 +79,8 @@ def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, am
         for shift in (-1e-9, 0.0, 1e-9):
             at = time + shift
             cal = vdd * ((CAL_PERIOD + 0.5) * T < at < cal_fall)
-            rows.append((at, vdd, 0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2, cal, vdd * (at > done_ns * 1e-9))
+            rows.append((at, vdd, edge(at, EN_NS * 1e-9, vdd), edge(at, BIASOK_NS * 1e-9, vdd),
+                         0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2, cal, edge(at, done_ns * 1e-9, vdd))
                         + tuple(bits) + (vtrh, vtrl - low, vocm - low))
     return Record(np.array(rows), spur.COLUMNS)
 
@@ -95,17 +111,18 @@ def test_offsets_in_both_orders(a, b):
 
 @pytest.mark.parametrize("done_ns", [902.6, 1013.7])
 def test_window_follows_done(done_ns):
-    # Mark the outputs just outside the window after DONE, so a window off by one period moves the tone by dBs
+    # Mark the outputs just outside the tone's 20, so a window off by one period moves the tone by dBs
     table = record(residual_a=0.003, residual_b=-0.001, done_ns=done_ns)
     first, last = spur.window(table)
     assert first == int(np.ceil(done_ns / spur.PERIOD_NS)) + 1
+    assert last == first + 2 * spur.RECORD - 1 == spur.last_period(table)
     rows = table.table.copy()
-    for period in (first - 1, last + 1):
+    for period in (first - 1, first + spur.RECORD):
         held = ((period + 1) * spur.PERIOD_NS + spur.HOLD_NS) * 1e-9
         near = np.abs(rows[:, 0] - held) < 1.5e-9
-        pair = (2, 3) if period % 2 == 0 else (4, 5)
-        rows[near, pair[0]] += 0.02
-        rows[near, pair[1]] -= 0.02
+        pair = ("v(adcap)", "v(adcan)") if period % 2 == 0 else ("v(adcbp)", "v(adcbn)")
+        rows[near, COLUMN[pair[0]]] += 0.02
+        rows[near, COLUMN[pair[1]]] -= 0.02
     tone, swing = spur.after(Record(rows, spur.COLUMNS))
     assert tone == pytest.approx(20 * np.log10(0.002 / 0.2), abs=0.01)
     assert swing == pytest.approx(0.4, rel=1e-6)
@@ -122,10 +139,25 @@ def test_no_done_fails():
         spur.after(record(done_ns=5000, periods=300))
 
 
-def test_record_ending_too_soon_fails():
-    # The last output of the window is missing
+def test_record_ending_at_the_last_read_output_is_enough():
+    # Cut the record at the held instant of the last output read, as the deck ends it
+    table = record(done_ns=902.6)
+    held = ((last_read(902.6) + 1) * spur.PERIOD_NS + spur.HOLD_NS) * 1e-9
+    cut = Record(table.table[table.time <= held + 1e-15], spur.COLUMNS)
+    assert cut.end == pytest.approx(held, abs=1e-15)
+    assert spur.window(cut)[1] == last_read(902.6)
+    assert spur.ready(cut, spur.RECORD)["ready_ns"] == pytest.approx(905 - EN_NS, abs=1e-6)
+
+
+def test_record_one_output_short_fails(tmp_path, capsys):
+    table = record(done_ns=902.6, periods=last_read(902.6))
+    with pytest.raises(MeasurementError, match="1 output"):
+        spur.window(table)
     with pytest.raises(MeasurementError):
-        spur.after(record(done_ns=902.6, periods=int(np.ceil(902.6 / spur.PERIOD_NS)) + spur.RECORD))
+        spur.after(table)
+    write(tmp_path / "spur.dat", table.table)
+    assert spur.main(["spur.py", str(tmp_path / "spur.dat")]) == 1
+    assert " = " not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("step_a, step_b", [(0.0031, 0.0038), (0.0038, 0.0031)])
@@ -144,7 +176,7 @@ def test_steps_and_final_codes(step_a, step_b):
 def test_a_search_cut_short_fails():
     table = record(done_ns=902.6)
     rows = table.table
-    bits = slice(8, 14)
+    bits = slice(COLUMN["v(xdut.trima5)"], COLUMN["v(xdut.trima0)"] + 1)
     late = rows[:, 0] > (CAL_PERIOD + spur.WAIT_PERIODS + 20) * T
     rows[late, bits] = rows[np.nonzero(late)[0][0] - 1, bits]
     with pytest.raises(MeasurementError):
@@ -191,7 +223,68 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "step_b_mv = 3.5" in out
     assert "trim_span_min_mv = 110" in out
     assert "vocm_max_v = 0.45" in out
+    assert "biasok_ns = 30\n" in out
+    assert "done_ns = 885.25" in out
+    assert "ready_ns = 887.65" in out
 
 
 def test_main_fails_on_a_missing_file(tmp_path):
     assert spur.main(["spur.py", str(tmp_path / "spur.dat")]) == 1
+
+
+def test_settled_output_is_ready_at_done():
+    figures = spur.ready(record(done_ns=902.6, signal_ns=880.0), spur.RECORD)
+    assert figures["biasok_ns"] == pytest.approx(BIASOK_NS - EN_NS, abs=1e-6)
+    assert figures["done_ns"] == pytest.approx(902.6 - EN_NS, abs=1e-6)
+    assert figures["settle_ns"] == pytest.approx(880 - EN_NS, abs=1e-6)
+    assert figures["ready_ns"] == pytest.approx(902.6 - EN_NS, abs=1e-6)
+    assert figures["pattern_change_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_first_settled_output_after_done_sets_ready():
+    # Period 179 is held before DONE and carries no signal, so period 180's output, valid at 905 ns, is the first settled one
+    figures = spur.ready(record(done_ns=902.6), spur.RECORD)
+    assert figures["ready_ns"] == pytest.approx(905 - EN_NS, abs=1e-6)
+
+
+@pytest.mark.parametrize("period, deviation", [(180, -0.006), (181, 0.006)])
+def test_one_late_output_in_one_phase_sets_ready(period, deviation):
+    figures = spur.ready(record(done_ns=902.6, signal_ns=880.0, late=((period, deviation),)), spur.RECORD)
+    assert figures["ready_ns"] == pytest.approx((period + 2) * spur.PERIOD_NS - EN_NS, abs=1e-6)
+
+
+@pytest.mark.parametrize("late_a, late_b, expected", [(190, 185, 960), (184, 191, 965)])
+def test_the_later_output_wins_in_both_orders(late_a, late_b, expected):
+    # One more input period in the record, so the late outputs lie ahead of the two compared
+    table = record(done_ns=902.6, signal_ns=880.0, periods=last_read(902.6) + 1 + spur.RECORD,
+                   late=((late_a, 0.006), (late_b, -0.006)))
+    figures = spur.ready(table, spur.RECORD)
+    assert figures["ready_ns"] == pytest.approx(expected - EN_NS, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_edge(sign):
+    inside = spur.ready(record(done_ns=902.6, signal_ns=880.0, late=((181, sign * 0.0039),)), spur.RECORD)
+    outside = spur.ready(record(done_ns=902.6, signal_ns=880.0, late=((181, sign * 0.0041),)), spur.RECORD)
+    assert inside["ready_ns"] == pytest.approx(902.6 - EN_NS, abs=1e-6)
+    assert outside["ready_ns"] == pytest.approx(915 - EN_NS, abs=1e-6)
+
+
+def test_last_two_input_periods_must_agree(tmp_path, capsys):
+    figures = spur.ready(record(done_ns=902.6, late=((200, 0.0008),)), spur.RECORD)
+    assert figures["pattern_change_mv"] == pytest.approx(0.8, abs=1e-6)
+    for period, deviation in ((200, 0.0015), (185, -0.0015)):
+        with pytest.raises(MeasurementError):
+            spur.ready(record(done_ns=902.6, late=((period, deviation),)), spur.RECORD)
+    write(tmp_path / "spur.dat", record(done_ns=902.6, late=((200, 0.0015),)).table)
+    assert spur.main(["spur.py", str(tmp_path / "spur.dat")]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("dead", [("v(adcap)", "v(adcan)"), ("v(adcbp)", "v(adcbn)")])
+def test_an_output_stuck_at_zero_fails(dead):
+    table = record(done_ns=902.6)
+    for name in dead:
+        table.table[:, COLUMN[name]] = 0.45
+    with pytest.raises(MeasurementError):
+        spur.ready(table, spur.RECORD)

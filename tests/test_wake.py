@@ -10,7 +10,7 @@ EN_NS, BIASOK_NS, CAL_NS, SEL_NS = 12.35, 180.45, 197.55, 480.05
 
 
 def record(done_ns=702.55, end_ns=870.0, late=(), tail=(), codes_a=((0, 32),), codes_b=((0, 32),), vdd=1.2):
-    """A wake on a 0.1 ns grid: zero output until the period before DONE, then the 10-period pattern.
+    """A wake on a 0.1 ns grid: zero output until the last period that ends before DONE, then the 10-period pattern.
 
     late holds (parity, last period, deviation in V): that output is off by the deviation until that period.
     tail holds (period, deviation in V) added to single samples. codes are (time in ns, code) from that time on."""
@@ -26,7 +26,7 @@ def record(done_ns=702.55, end_ns=870.0, late=(), tail=(), codes_a=((0, 32),), c
     # Hold each period's output from its end until the end of the same OTA's next period
     done_period = int(np.ceil(done_ns / wake.PERIOD_NS))
     for period in range(int(end_ns / wake.PERIOD_NS)):
-        value = PATTERN[period % 10] if period >= done_period - 1 else 0.0
+        value = PATTERN[period % 10] if period >= done_period - 2 else 0.0
         for parity, last, deviation in late:
             if period % 2 == parity and period <= last:
                 value += deviation
@@ -63,10 +63,18 @@ def test_deviation_inside_the_band_is_settled():
 @pytest.mark.parametrize("parity, last", [(0, 150), (1, 151)])
 def test_one_late_output_sets_ready(parity, last):
     figures = wake.ready(record(late=((parity, last, 0.0042),)))
-    assert figures["ready_ns"] == pytest.approx((last + 1) * 5 - EN_NS, abs=1e-6)
+    assert figures["ready_ns"] == pytest.approx((last + 2) * 5 - EN_NS, abs=1e-6)
 
 
-@pytest.mark.parametrize("last_a, last_b, expected", [(150, 145, 755), (144, 151, 760)])
+@pytest.mark.parametrize("last", [147, 158, 163])
+def test_ready_at_the_end_of_the_first_settled_period(last):
+    # The output of the period after the last one outside the band is the first settled one, valid at its end
+    figures = wake.ready(record(end_ns=1000.0, tail=((last, 0.0045),)))
+    assert figures["settle_ns"] == pytest.approx((last + 2) * wake.PERIOD_NS - EN_NS, abs=1e-6)
+    assert figures["ready_ns"] == pytest.approx((last + 2) * wake.PERIOD_NS - EN_NS, abs=1e-6)
+
+
+@pytest.mark.parametrize("last_a, last_b, expected", [(150, 145, 760), (144, 151, 765)])
 def test_the_later_output_wins_in_both_orders(last_a, last_b, expected):
     figures = wake.ready(record(late=((0, last_a, -0.006), (1, last_b, 0.006))))
     assert figures["ready_ns"] == pytest.approx(expected - EN_NS, abs=1e-6)
@@ -74,7 +82,7 @@ def test_the_later_output_wins_in_both_orders(last_a, last_b, expected):
 
 def test_one_slot_phase_late_sets_ready():
     figures = wake.ready(record(end_ns=1000.0, tail=((153, 0.005),)))
-    assert figures["ready_ns"] == pytest.approx(154 * 5 - EN_NS, abs=1e-6)
+    assert figures["ready_ns"] == pytest.approx(155 * 5 - EN_NS, abs=1e-6)
 
 
 def test_last_two_patterns_must_agree():
@@ -97,6 +105,19 @@ def test_zero_pattern_fails():
     table.table[:, 7:11] = 0.45
     with pytest.raises(MeasurementError):
         wake.ready(table)
+
+
+@pytest.mark.parametrize("columns", [(7, 8), (9, 10)])
+def test_one_output_stuck_at_zero_fails(columns):
+    table = record()
+    table.table[:, columns[0]:columns[1] + 1] = 0.45
+    with pytest.raises(MeasurementError):
+        wake.ready(table)
+
+
+def test_odd_pattern_is_refused():
+    with pytest.raises(ValueError):
+        wake.ready(record(), 5)
 
 
 def test_no_done_fails():
