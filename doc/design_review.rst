@@ -19,7 +19,7 @@ Review of the plan
      - Calibration decides on strobes that end the searched OTA's reset period, so its trim runs to a rail and the fs/2 tone reaches about -11 dBc.
      - serious
      - cal_sar reads PP and decides only on the strobe that ends the searched OTA's amplify period, COMP is registered on the falling edge, SEL drives the comparator mux.
-     - wake and spur release EN in opposite PP phases; the logic bench (row logic_bench) checks the PP parity of every decision for both EN phases, and the planted fault tests/faults/pp_parity.patch must fail it.
+     - On transistors, spur releases EN in a period with PP low and cosim_check in a period with PP high, so both phases are run with the product's comparator and logic (cosim_check took over the PP-high release from the wake bench, which is now only `make cal`); the logic bench (row logic_bench) checks the PP parity of every decision for both EN phases, and the planted fault tests/faults/pp_parity.patch must fail it.
    * - 2
      - The spur budget counted one LSB where a whole final step plus decision noise applies, -36.7 dBc at ff_hot.
      - serious
@@ -34,7 +34,7 @@ Review of the plan
      - A fixed 80-cycle wait leaves no window for the offset before calibration, and input data or stale samples reach the comparator and the output.
      - serious
      - The logic leaves reset on BIASOK, raises CAL at once (followers on VICM), waits 24 cycles and raises DONE 6 cycles after CAL falls. The plan's 40 cycles became 24, because every reference settles to 1 % within 90 ns of BIASOK at every corner (startup), inside the 130 ns that the synchronizer and the wait take.
-     - wake, with an input that toggles through calibration and a non-zero output; spur takes the tone before calibration from the end of the wait.
+     - spur, with a sine running through calibration and a non-zero output after DONE, takes the tone before calibration from the end of the wait and the ready time (row wake_time) from the same run; `make cal` runs the wake deck with a square input toggling through calibration.
    * - 5
      - A free-running logic clock in power-down costs about 145 uA in silicon while the co-simulated logic draws nothing.
      - serious
@@ -97,7 +97,7 @@ Faults of the plan found in the first circuit, and the review of their fix
      - A wake figure taken from DONE alone is met while the output is still settling at ss_cold.
      - serious
      - Ready is the later of DONE and the output's last exit from a 1 %FS band of its final value.
-     - wake (scripts/wake.py and its tests).
+     - spur prints ready_ns by this method on every mismatch sample (row wake_time), with scripts/wake.py and its tests.
    * - 13
      - VICM follows VDD, 115 mV away from the link's common mode at the corners.
      - moderate
@@ -157,7 +157,7 @@ A review of the first circuit's netlists and benches, with short block decks at 
      - wake.ready_ns was DONE minus EN, with an ideal output of zero.
      - serious
      - As item 12, with codes 15, -8, 4, -2, an input toggling through calibration, and the run void unless the last two 50 ns patterns agree within 1 mV.
-     - wake, tests/test_wake.py.
+     - spur (row wake_time), tests/test_wake.py and tests/test_spur.py.
    * - R4
      - settle, loop and noise biased the summer with ideal currents, ideal ladder levels and ideal phases; startup left the ladder unloaded.
      - serious
@@ -193,3 +193,68 @@ A review of the first circuit's netlists and benches, with short block decks at 
      - moderate
      - The logic fault is a [[fault]] entry with fails = "spec:logic_bench", which reruns that row alone.
      - signoff run, faults group.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+A review of the circuit with its corners closed and its summing core drawn found the cases below. Rows whose fix is not built yet stand in signoff/pending under the key named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - signoff/sumcore.toml listed bias, inbuf, tapdac, shunit, trimdac and phasegen, which have no layout, so signoff judged settle_error on the schematic and the drawn core was never signed off.
+     - serious
+     - signoff/sumcore.toml lists ota and cmfb only, and tb/settle.sp includes its neighbours' schematic netlists itself. signoff replaces the deck's own include of a listed cell, so the same deck serves signoff/baytap.toml.
+     - `signoff run signoff/sumcore.toml`, settle_error on the extraction at every corner.
+   * - R12
+     - CI takes 507 to 556 CPU-minutes against 200. The drawn cells are simulated finger by finger (1,711 PSP devices in the whole circuit), and the wake bench repeats the power-up and calibration of every spur sample.
+     - serious
+     - Both configurations sign off on the project's own extraction of ota and cmfb with the parallel fingers of each device merged (layout/merge.py). spur prints the ready time, and the wake bench left the configuration. The calibration record itself is still the largest cost.
+     - The README's CPU table; ci_budget in signoff/pending while the sum is over 200 CPU-minutes.
+   * - R13
+     - At ff, 85 C, 1.08 V the set -14 +12 -15 +7 gives 2.76 %FS against 3, the other taps' codes move one weight by 2.9 %, and `make sim` normalizes each tap by a full-scale set read on the other OTA, so the OTAs' 1.2 % gain difference enters every error.
+     - moderate
+     - Not built yet: more OTA gain at the low supply on the fast, hot corner, a row for the DC loop gain, and `make sim` normalizing on each tap's own OTA.
+     - Pending, key loop_gain_crossing.
+   * - R14
+     - BIASOK stays high through a 10 ns EN-low pulse at ss_cold while the bias current falls to zero and VOCM to 0.158 V, and the logic leaves reset while the references recover.
+     - moderate
+     - Not built yet: BIASOK falls within the shortest EN-low time that the datasheet states, with that pulse as a case of startup.
+     - Pending, key biasok_en_pulse.
+   * - R15
+     - The comparator decides while its input collapses: AMP falls 23 to 30 ps after STROBE and the held output moves from 199 to 142 mV within the 1.7 ns decision at ss_cold, while tb/comparator.sp holds its input steady.
+     - moderate
+     - Not built yet: the comparator decides on a copy sampled at the strobe.
+     - Pending, key comparator_sampled_input, with the rows phasegen_fall_first and phasegen_top_lead_max.
+   * - R16
+     - The benches' ADC switch is described as 0.5 kOhm at ss_cold, but it is 0.39 kOhm at 0.405 V, 1.95 kOhm at 0.50 V and 9.3 kOhm at 0.55 V, and its charge injection leaves the held sample 2.8 % above the OTA output.
+     - moderate
+     - Not built yet: a transmission gate of 0.5 kOhm or less over the output range, or the switch stated as it is.
+     - Pending, key adc_switch.
+   * - R17
+     - scripts/wake.py took the band exit one period early: the end of the last period outside the band is not yet a settled output.
+     - minor
+     - The output is ready at the end of the period after the last one outside the band.
+     - tests/test_wake.py places the first settled period exactly; spur's ready_ns (row wake_time).
+   * - R18
+     - .ci/run installed its Python packages with the system's pip, which an externally managed Python refuses.
+     - moderate
+     - .ci/run installs them into a virtual environment under build/ that also sees the system's packages, and installs Debian's python3-venv where the venv module is missing.
+     - .ci/run in a clean clone with an empty HOME. The install step alone was also run with /usr/bin/python3 (3.13, externally managed) first on PATH.
+   * - R19
+     - The README does not give make sim's code range and format, `make sim C0=16` ends in a traceback, no requirements are named, the tap plot has no legend or corner, and the layout plot has no scale.
+     - minor
+     - Not built yet.
+     - Pending, key user_repairs.
+   * - R20
+     - spur's output is 383 to 398 mVpp against the specification's 400 mVpp.
+     - minor
+     - Not built yet: the input amplitude set per corner for 400 mVpp at the output.
+     - Pending, key spur_swing.
