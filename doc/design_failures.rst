@@ -87,6 +87,12 @@ Spur sample stopped by the solver
 ---------------------------------
 The second mismatch sample of spur at tt stopped with 'timestep too small' at 270.8 ns, so that sample gave no value. In each of three reruns it stopped at the same instant, 270.841 ns. It stops 0.84 ns into a period, as AMP of OTA A and RST of OTA B finish rising and OTA A's CMFB gates switch, while the logic's inputs sit at the rails. The step fell from 48 ps by a factor of 8 twelve times without a converged point, and ngspice named no node. On the run cut to 271.5 ns, gmin=1e-11 and itl4=50 stopped at the same instant. A shunt of 1e12 Ohm on every node, reltol=5e-4, 100 ps bridge edges and ngspice's default vntol (1e-6) and abstol (1e-12) each carried the run through, because each moves the time points before it. The whole-circuit and block decks now keep the default vntol and abstol, the only one of these that adds nothing to the circuit and changes no timing. On the cut run, six runs side by side, it took 3 % more CPU time than the others that ran through. In the whole CI run that followed, a spur run took 19.7 to 25.7 CPU-minutes against 13.4 to 21.6 in the run before, but the comparator, phasegen and loop decks, which did not change, also took 20 to 40 % more, so the two runs do not separate the cost of the tolerances from the machine's load. All nine samples ran through in that CI run. The cause inside the models was not found, so another sample may still stop this way.
 
+Another sample did. With the merged extraction and the sine at fs/20, the first sample at ss_cold stopped the same way at 276.414 ns, 1.4 ns into a period of the wait before the search. The same deck with maxord=2 stopped at the same instant, while reltol=5e-4, a largest step of 0.4 ns, or a different set of saved nodes each carried it through, so the stop again follows the time points and not the circuit. A rerun inside the deck with a tighter reltol carried the record through, but ngspice's message stays in the log and signoff rightly fails such a run. spur now takes a largest step of 0.4 ns, and all nine samples ran through with it (`signoff sim signoff/baytap.toml spur`, three corners, this shell's ngspice).
+
+Spur input period against the slot rotation
+-------------------------------------------
+With the ready time taken from spur, two of the three mismatch samples at tt failed the check that the last two input periods agree within 1 mV (1.04 and 1.58 mV), while the output had settled well before DONE. The sine at fs/16 repeats every 16 periods, but the slots and the two OTAs repeat every 10, so one output and phase of the input came from a different slot in the next input period, and the slots' own mismatch moved it by more than 1 mV. The same record without mismatch agreed within 0.05 mV. The input is now a sine at fs/20, whose period holds two whole rotations of the slots and the OTAs, so the compared outputs come from the same slots. The three samples at tt then agreed within 0.06 mV. An input at fs/10 would have needed only half the record, but its fifth harmonic falls on fs/2, and at fs/20 only the tenth does. The spur window now holds exactly one input period, so any pattern that repeats every 10 periods falls wholly into the even bins of the spectrum, fs/2 among them, instead of leaking over every bin. The worst calibrated tone at tt reads -42.3 dBc, against -43.1 dBc from the same samples at fs/16.
+
 Phase windows from the STROBE edge (open)
 -----------------------------------------
 The plan wants every ending phase to fall 150 to 250 ps after the STROBE edge, with TOP 60 to 100 ps ahead of ACQ. The phase generator times both STROBE and the ending phases with gate delays from the CLK pin, and STROBE follows the pin by 149 ps at ff_hot, 203 ps at tt and 319 ps at ss_cold, a ratio of 2.1 between the fast and slow corners. Any lead built from gates scales the same way, so a phase that falls 200 ps after STROBE at tt would fall about 145 ps after it at ff_hot and about 310 ps after it at ss_cold, outside a 100 ps window at both ends. The TOP lead alone spans 71 to 141 ps for the same reason. Meeting both windows needs a delay that does not follow the transistors, such as an RC from rppd and MIM or a delay line locked to CLK. Today the ending phases fall between 99 ps before and 75 ps after STROBE, AMP falls 23 to 30 ps after it while the comparator still integrates, and the comparator, cosim_check and spur rows are met with that timing. The rows stay in signoff/pending with these figures.
@@ -94,6 +100,10 @@ The plan wants every ending phase to fall 150 to 250 ps after the STROBE edge, w
 Comparator noise at ff_hot (open)
 ---------------------------------
 The comparator's input-referred noise, estimated from the input pair's gm integrated over one strobe, is 184 uV rms at ff_hot against the plan's 150 (139 uV at tt, 92 uV at ss_cold). The integration is shortest at ff_hot. Integration capacitors of 12.5 um brought ff_hot to 159 uV, but the comparator then made 8 wrong decisions at ss_cold on 0.5 mV, so that change was dropped. The calibration takes a majority of three strobes for its last two decisions against this noise, and spur_cal is met on every sample.
+
+Spur after calibration at ss_cold on new mismatch draws (open)
+--------------------------------------------------------------
+Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures.
 
 CI over its CPU budget (open)
 -----------------------------

@@ -232,7 +232,7 @@ A review of the circuit with its corners closed and its summing core drawn found
      - The comparator decides while its input collapses: AMP falls 23 to 30 ps after STROBE and the held output moves from 199 to 142 mV within the 1.7 ns decision at ss_cold, while tb/comparator.sp holds its input steady.
      - moderate
      - Not built yet: the comparator decides on a copy sampled at the strobe.
-     - Pending, key comparator_sampled_input, with the rows phasegen_fall_first and phasegen_top_lead_max.
+     - Pending, key comparator_sampled_input, with the rows phasegen_fall_first and phasegen_top_lead_max, and spur_cal at ss_cold on the merged extraction's mismatch draws.
    * - R16
      - The benches' ADC switch is described as 0.5 kOhm at ss_cold, but it is 0.39 kOhm at 0.405 V, 1.95 kOhm at 0.50 V and 9.3 kOhm at 0.55 V, and its charge injection leaves the held sample 2.8 % above the OTA output.
      - moderate

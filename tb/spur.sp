@@ -24,9 +24,10 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 .include ../spice/baytap.sp
 
 * transient to the last output after DONE that the script reads; the record goes to scripts/spur.py
-.tran 50p 1200n 0 0.5n uic
-* Keep ngspice's default vntol and abstol. With vntol=1e-5 and abstol=1e-10 the second mismatch sample at tt
-* stopped on a timestep too small at 270.8 ns.
+.tran 50p 1200n 0 0.4n uic
+* Keep ngspice's default vntol and abstol, and a largest step of 0.4 ns. With vntol=1e-5 and abstol=1e-10 the
+* second mismatch sample at tt stopped on a timestep too small at 270.8 ns, and with a largest step of 0.5 ns the
+* first sample at ss_cold stopped at 276.4 ns.
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save v(vdd) v(en) v(xdut.biasok) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
