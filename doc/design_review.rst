@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, and a review of the first circuit's netlists and benches added ten. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, and a review of the circuit with its corners closed and its summing core drawn added ten more. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
 
 Review of the plan
 ------------------
@@ -186,7 +186,7 @@ A review of the first circuit's netlists and benches, with short block decks at 
    * - R9
      - CI took 420 CPU-minutes, with the largest transient step pinned at 50 ps and each taps_full half at 41 minutes.
      - serious
-     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods. CI still takes more than its budget, and ci_budget in signoff/pending keeps it open.
+     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods. With the merged extraction and the wake time taken from spur (R12), CI took 169 CPU-minutes.
      - The README's table of CPU times.
    * - R10
      - The pending list claimed that the fault check reruns the whole clean specification.
@@ -212,12 +212,12 @@ A review of the circuit with its corners closed and its summing core drawn found
      - signoff/sumcore.toml listed bias, inbuf, tapdac, shunit, trimdac and phasegen, which have no layout, so signoff judged settle_error on the schematic and the drawn core was never signed off.
      - serious
      - signoff/sumcore.toml lists ota and cmfb only, and tb/settle.sp includes its neighbours' schematic netlists itself. signoff replaces the deck's own include of a listed cell, so the same deck serves signoff/baytap.toml.
-     - `signoff run signoff/sumcore.toml`, settle_error on the extraction at every corner.
+     - `signoff run signoff/sumcore.toml`, settle_error on the extraction at every corner (0.163, 0.548 and 0.175 %), SIGNOFF PASS.
    * - R12
      - CI takes 507 to 556 CPU-minutes against 200. The drawn cells are simulated finger by finger (1,711 PSP devices in the whole circuit), and the wake bench repeats the power-up and calibration of every spur sample.
      - serious
-     - Both configurations sign off on the project's own extraction of ota and cmfb with the parallel fingers of each device merged (layout/merge.py). spur prints the ready time, and the wake bench left the configuration. The calibration record itself is still the largest cost.
-     - The README's CPU table; ci_budget in signoff/pending while the sum is over 200 CPU-minutes.
+     - Both configurations sign off on the project's own extraction of ota and cmfb with the parallel fingers of each device merged (layout/merge.py). spur prints the ready time, and the wake bench left the configuration. The calibration records are still the largest cost.
+     - The README's CPU table: 169 CPU-minutes and 24 minutes on 8 cores in the CI run of 87115f2, with each bench's share. On a machine as slow as that of the last landing's CI it would be about 330.
    * - R13
      - At ff, 85 C, 1.08 V the set -14 +12 -15 +7 gives 2.76 %FS against 3, the other taps' codes move one weight by 2.9 %, and `make sim` normalizes each tap by a full-scale set read on the other OTA, so the OTAs' 1.2 % gain difference enters every error.
      - moderate
@@ -251,7 +251,7 @@ A review of the circuit with its corners closed and its summing core drawn found
    * - R19
      - The README does not give make sim's code range and format, `make sim C0=16` ends in a traceback, no requirements are named, the tap plot has no legend or corner, and the layout plot has no scale.
      - minor
-     - Not built yet.
+     - The README says that .ci/run installs requirements.txt into a virtual environment under build/. The rest is not built yet.
      - Pending, key user_repairs.
    * - R20
      - spur's output is 383 to 398 mVpp against the specification's 400 mVpp.

@@ -22,31 +22,33 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 ## Results
 
-Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit 9301c76, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending.
+Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates the project's own extraction of it: Magic's capacitance-only netlist with the parallel fingers of each device merged into one device (layout/merge.py). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit 87115f2, run with the stock ngspice, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.60 %FS | | | taps_full, code_half 0 and 1 | schematic, core extracted |
-| Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.80 %FS | 0.57 %FS | 1.69 %FS | taps | schematic, core extracted |
-| Common full-scale tap gain (reported) | | 0.413 V/V | 0.424 V/V | 0.380 V/V | taps | schematic, core extracted |
-| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.16 % | 0.55 % | 0.17 % | settle | schematic, core extracted |
-| Output common mode from VOCM, end of amplify 200 ns after EN (reported) | | -1.9 mV | -0.5 mV | 16.0 mV | settle | schematic, core extracted |
-| fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -44.2 dBc | -51.1 dBc | -47.5 dBc | spur | schematic, core extracted |
-| fs/2 tone before calibration, worst of the samples (reported) | | -31.4 dBc | -32.6 dBc | -30.5 dBc | spur | schematic, core extracted |
-| Enable to a calibrated and settled output (wake_time) | at most 1000 ns | 570.5 ns | 640.6 ns | 530.5 ns | wake | schematic, core extracted |
-| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 7.04 uA (3.24 uA of transistors, 3.8 uA logic estimate) | idle | schematic, core extracted; logic estimated |
-| Power at 200 MS/s (power) | at most 15 mW | 6.23 mW | | | taps | schematic, core extracted |
-| Differential loop phase margin (loop_margin) | at least 60 deg | 90.2 deg | 92.4 deg | 99.0 deg | loop | schematic, core extracted |
-| Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 92.8 deg | 88.1 deg | 108.0 deg | loop | schematic, core extracted |
-| Bias start-up to 1 % of its current (bias_startup) | at most 300 ns | 79.9 ns | 94.9 ns | 69.9 ns | startup | schematic, core extracted |
+| Tap weight error, all 31 codes of every tap (tap_error_typ) | at most 3 %FS | 0.60 %FS | | | taps_full, code_half 0 and 1 | schematic, core extracted and merged |
+| Tap weight error, corner code set (tap_error) | at most 3 %FS | 0.80 %FS | 0.57 %FS | 1.70 %FS | taps | schematic, core extracted and merged |
+| Common full-scale tap gain (reported) | | 0.413 V/V | 0.424 V/V | 0.380 V/V | taps | schematic, core extracted and merged |
+| Settling error at the end of the amplify phase (settle_error) | at most 1 % | 0.16 % | 0.55 % | 0.17 % | settle | schematic, core extracted and merged |
+| Output common mode from VOCM, end of amplify 200 ns after EN (reported) | | -1.9 mV | -0.5 mV | 15.8 mV | settle | schematic, core extracted and merged |
+| fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -42.3 dBc | -33.4 dBc, not met (open) | -43.4 dBc | spur | schematic, core extracted and merged |
+| fs/2 tone before calibration, worst of the samples (reported) | | -20.4 dBc | -26.8 dBc | -17.1 dBc | spur | schematic, core extracted and merged |
+| Enable to a calibrated and settled output, worst of the mismatch samples (wake_time) | at most 1000 ns | 575.5 ns | 665.6 ns | 535.5 ns | spur | schematic, core extracted and merged |
+| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 7.04 uA (3.24 uA of transistors, 3.8 uA logic estimate) | idle | schematic, core extracted and merged; logic estimated |
+| Power at 200 MS/s (power) | at most 15 mW | 6.23 mW | | | taps | schematic, core extracted and merged |
+| Differential loop phase margin (loop_margin) | at least 60 deg | 90.2 deg | 92.4 deg | 99.1 deg | loop | schematic, core extracted and merged |
+| Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 92.8 deg | 88.1 deg | 108.0 deg | loop | schematic, core extracted and merged |
+| Bias start-up to 1 % of its current (bias_startup) | at most 300 ns | 79.9 ns | 94.9 ns | 69.9 ns | startup | schematic, core extracted and merged |
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | RTL |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | RTL |
 | Routed logic DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | routed logic |
 | Setup and hold slack of the logic, slow corner | at least 0 ns | 0.59 and 0.25 ns | | | flow | routed logic |
 | Setup and hold slack of the logic, fast corner | at least 0 ns | 0.93 and 0.08 ns | | | flow | routed logic |
 | Model against transistors (model_agreement) | at most 1 %FS | not built | | | | |
-| Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 755 uVrms | 649 uVrms | 853 uVrms | noise | schematic, core extracted |
+| Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 755 uVrms | 649 uVrms | 853 uVrms | noise | schematic, core extracted and merged |
 | SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | | |
+
+The spur bench runs the whole circuit with its calibration logic from EN on each of the three fixed-seed mismatch samples at each corner, and gives both the calibrated tone and the wake time from that one run. Its input is a sine at fs/20, whose period holds two whole rotations of the slots and the OTAs. The wake time is the later of DONE and the last exit of any ADC-held output, per output and per phase of the input, from a band of 1 %FS around its final value, and the run fails unless the last two input periods agree within 1 mV (they agreed within 0.15 mV). On every sample the output had settled before DONE, so the wake time is DONE. The merged extraction holds fewer devices than Magic's per-finger netlist, so the fixed seed draws a new mismatch for every device, and these samples are not those of earlier runs. On them spur_cal misses at ss_cold on the first sample (-33.4 dBc, with -39.8 and -49.8 dBc on the other two), because the comparator's threshold lay at least 5 mV apart for the two OTAs. signoff/pending lists the row, and doc/design_failures.rst gives the figures.
 
 The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes about 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic), and doc/datasheet.md the block figures.
 
@@ -54,37 +56,42 @@ The project's own rows hold the plan's block targets and every failure count tha
 
 ![Layout of ota and cmfb](doc/sumcore_layout.png)
 
-layout/draw.tcl draws ota and cmfb in Magic with the kit's device generators. The OTA's input pair is a common-centroid ABBA over BAAB array with dummies, the mirrors are interdigitated rows with dummies at their ends, the source and control devices sit symmetric about the cell's axis, NMOS sits in a p-tap ring and every PMOS well in an n-tap ring. The CMFB's four MIM arrays are mirrored columns with their transmission gates below. `make layout` draws both cells, plots them (layout/plot.py writes doc/sumcore_layout.png), runs `signoff run signoff/sumcore.toml` and prints the settle figure of the extracted core. In the same `.ci/run`:
+layout/draw.tcl draws ota and cmfb in Magic with the kit's device generators. The OTA's input pair is a common-centroid ABBA over BAAB array with dummies, the mirrors are interdigitated rows with dummies at their ends, the source and control devices sit symmetric about the cell's axis, NMOS sits in a p-tap ring and every PMOS well in an n-tap ring. The CMFB's four MIM arrays are mirrored columns with their transmission gates below. `make layout` draws both cells, merges their fingers, plots them (layout/plot.py writes doc/sumcore_layout.png), runs `signoff run signoff/sumcore.toml` and prints the settle figure of the extracted core.
 
-| Cell | Area | DRC | LVS | Extracted wiring |
-|---|---|---|---|---|
-| ota | 1798.8 um2 | no error | match | 289 fF |
-| cmfb | 1409.5 um2 | no error | match | 121 fF |
+Magic extracts every finger as a device of its own. layout/merge.py turns its netlist (`signoff extract layout/fingers.toml`) into one device for each group of parallel fingers, with m set to the finger count and each node's junction areas and perimeters kept on that node. It keeps every wiring capacitor, writes the CMFB's identical MIM units as one line each with m, and drops the 16 dummies whose four terminals share one net. Both configurations name its output with `extracted`, so signoff matches it against the schematic and checks that it holds Magic's capacitance, and every bench simulates it. The kit's mismatch model divides each device's threshold and mobility spread by the square root of m w l, so a merged group keeps the spread of its fingers' average.
 
-settle on the extracted core gives 0.163 % at tt, 0.555 % at ss_cold and 0.174 % at ff_hot (signoff/sumcore.toml, at most 1 %). signoff holds that row on the schematic, and lists it as open, while the bench's neighbours (bias, inbuf, tapdac, shunit, trimdac, phasegen) have no layout, so signoff/sumcore.toml ends SIGNOFF OPEN. The planted fault tests/faults/ota_stray_via.patch shorts OUTP to its cascode source with a stray via, and lvs catches it.
+signoff/sumcore.toml lists only ota and cmfb, and tb/settle.sp includes the schematics of its neighbours itself, so the settle row is judged on the extraction. In the same `.ci/run` it ended SIGNOFF PASS:
+
+| Cell | Area | DRC | LVS | Extracted wiring | Devices, finger by finger | Devices, merged |
+|---|---|---|---|---|---|---|
+| ota | 1798.8 um2 | no error | match | 289 fF | 208 MOS | 25 MOS |
+| cmfb | 1409.5 um2 | no error | match | 121 fF | 34 MOS, 60 MIM | 22 MOS, 4 MIM lines |
+
+settle on the merged extraction gives 0.163 % at tt, 0.548 % at ss_cold and 0.175 % at ff_hot (at most 1 %). On Magic's per-finger netlist, in a run of signoff/sumcore.toml just before the merge was added, it gave 0.163, 0.555 and 0.174 %. The planted fault tests/faults/ota_stray_via.patch shorts OUTP to its cascode source with a stray via, and lvs catches it.
 
 ## CPU time
 
-Each ngspice run is one thread. The whole of `.ci/run` took 556 CPU-minutes of user time and 82 minutes on 8 cores, against an aim of 200 CPU-minutes, so it does not fit a 2-core machine's 120 minutes, and signoff/pending lists it. The CPU time of each run was read from the process table every 5 s while that `.ci/run` ran, so the per-run figures are approximate. Decks that did not change since the run before (comparator, phasegen, loop) took 20 to 40 % more CPU time in this run, so the machine's load moves these figures by that much. A second `.ci/run` of the same circuit, in a clean clone of dc4d1f1, took 507 CPU-minutes and 73 minutes and gave the same figures. A whole-circuit run takes about 22 CPU-minutes per simulated microsecond when it runs alone (the wake deck at tt, cut to 160 ns), and more beside seven others.
+Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, within the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. Of these, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 8 to 10 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
 
-| Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
-|---|---|---|---|---|
-| baytap | spur | 9 | 19.7 to 25.7 | 197.4 |
-| baytap | wake | 3 | 20.4 to 26.2 | 69.7 |
-| baytap | startup | 3 | 19.4 to 19.7 | 58.6 |
-| baytap | taps_full | 2 | 27.7 to 27.8 | 55.5 |
-| baytap | taps | 3 | 17.6 to 18.1 | 53.8 |
-| baytap | trim | 3 | 9.6 to 10.1 | 29.3 |
-| baytap | settle | 3 | 5.6 to 5.8 | 17.0 |
-| sumcore | settle | 3 | 5.2 to 5.3 | 15.7 |
-| baytap | cosim_check | 3 | 3.8 to 5.9 | 15.5 |
-| baytap | idle | 1 | 12.7 | 12.7 |
-| baytap | comparator | 3 | 3.9 to 4.0 | 11.8 |
-| baytap | phasegen | 3 | 1.7 to 2.0 | 5.5 |
-| baytap | loop | 3 | 1.4 to 1.5 | 4.4 |
-| baytap | inbuf | 3 | 0.4 to 0.5 | 1.2 |
-| baytap | noise | 3 | 0.2 | 0.7 |
-| both | flow, logic, DRC, LVS, extraction, pytest and other tools | | | 2.5 |
+| Configuration | Bench | Runs in CI | CPU-minutes a run | Sum | Simulated a run | CPU-minutes per simulated us |
+|---|---|---|---|---|---|---|
+| baytap | spur | 9 | 6.8 to 9.1 | 70.7 | 752 to 892 ns | 9.8 |
+| baytap | taps_full | 2 | 9.4 | 18.8 | 1177.5 ns | 8.0 |
+| baytap | taps | 3 | 6.2 to 6.3 | 18.7 | 762.5 ns | 8.2 |
+| baytap | startup | 3 | 6.1 to 6.3 | 18.6 | 970 ns in three cases | 6.4 |
+| baytap | trim | 3 | 3.2 to 3.3 | 9.7 | | |
+| sumcore | settle | 3 | 2.1 to 2.2 | 6.3 | | |
+| baytap | settle | 3 | 1.9 to 2.0 | 5.8 | | |
+| baytap | cosim_check | 3 | 1.4 to 2.0 | 5.4 | | |
+| baytap | comparator | 3 | 1.2 to 1.5 | 4.1 | | |
+| baytap | idle | 1 | 3.9 | 3.9 | | |
+| baytap | phasegen | 3 | 0.6 to 0.8 | 2.3 | | |
+| baytap | loop | 3 | 0.4 to 0.5 | 1.3 | | |
+| baytap | inbuf | 3 | 0.1 to 0.2 | 0.4 | | |
+| baytap | noise | 3 | 0.1 | 0.3 | | |
+| both | flow, logic, DRC, LVS, extraction, netlisting, pytest and other tools | | | 2.7 | | |
+
+The last landing's CI was recorded at 507 to 556 CPU-minutes on the machine of its session. On the machine of the run above, with the stock ngspice and five runs side by side, that landing (commit e710a97, Magic's per-finger netlist and a separate wake bench) took 9.2 CPU-minutes for taps at tt, against 17.6 to 18.1 recorded then and 6.3 here with the merged extraction. Its spur samples at tt took 10.5 to 11.0 CPU-minutes each and its wake run 11.5. Scaled by the taps run, that landing's whole CI would take about 270 CPU-minutes on this machine, so the machine accounts for most of the drop, and the merged extraction and the dropped wake bench for about 100 CPU-minutes, while each spur record grew by about 110 ns for the two input periods that the wake time compares. On a machine as slow as the last landing's, this CI would take about 330 CPU-minutes.
 
 ## Using it
 
@@ -93,7 +100,9 @@ Two commands set everything up and run on a fresh machine with the chip tools in
     make sim      # build the netlists, then the whole equalizer's impulse response (CORNER=tt|ss|ff TEMP=.. VDD=.. C0..C3=codes)
     make check    # build everything from source, run the tests, then signoff run on each configuration in signoff/
 
-`make sim` takes the corner's supply and temperature unless you give them, prints its progress and conditions, and lists each tap's code, measured weight, ideal weight from the common gain and error in %FS. `make cal` runs the wake-up with the calibration logic and prints the search decision by decision, the final trims, DONE and the ready time. `make crossings` runs the block benches at the crossings of the ranges, outside CI. `make cosim` builds the co-simulation library of the logic once.
+`make sim` takes the corner's supply and temperature unless you give them, prints its progress and conditions, and lists each tap's code, measured weight, ideal weight from the common gain and error in %FS. `make cal` runs the wake-up with the calibration logic and prints the search decision by decision, the final trims, DONE and the ready time. `make crossings` runs the block benches at the crossings of the ranges, outside CI. `make cosim` builds the co-simulation library of the logic once. `make sim` and `make cal` simulate the schematics of every block, the summing core's included, without its extracted wiring.
+
+`.ci/run` installs the Python packages of requirements.txt into a virtual environment under build/venv, which also sees the system's own packages, and then runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on the machine. `make check` ends with its verdict. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this circuit.
 
@@ -124,9 +133,9 @@ The link's ADC samples OUTA and OUTB on its own alternating switches. The benche
 | tb/ | one ngspice deck per bench, and the logic's SystemVerilog benches |
 | scripts/ | the tap-bench schedule and stimulus generator, weight extraction, spur, wake, start-up and trim measurements, the crossing runner |
 | flow/ | the stock OpenROAD flow of the logic |
-| layout/ | the Magic script that draws the summing core (ota, cmfb) and the script that plots it |
+| layout/ | the Magic script that draws the summing core (ota, cmfb), the finger merge of its extraction with the configuration that asks for Magic's netlist, and the script that plots it |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, crossings, plots |
-| tests/ | pytest tests of the measurement scripts, their cases, and the planted faults |
+| tests/ | pytest tests of the measurement scripts and the finger merge, their cases, and the planted faults |
 
 tb/taps_full_stim.inc and tb/taps_stim.inc are generated by scripts/stimulus.py, and tests check them. doc/crossings.md is generated by scripts/crossings.py, doc/sumcore_layout.png by layout/plot.py and doc/tap_weights.png by scripts/plot_taps.py.
