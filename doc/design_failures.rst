@@ -105,8 +105,8 @@ Spur after calibration at ss_cold on new mismatch draws (open)
 --------------------------------------------------------------
 Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures.
 
-CI over its CPU budget
-----------------------
+CI over its CPU budget (open)
+-----------------------------
 A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machine inside 120 minutes. Five attempts were made, each measured on its own:
 
 1. Giving every transient a largest step of 0.5 ns in place of the 50 ps that `.tran 50p T` pins. The taps bench at tt took 9.7 CPU-minutes instead of 17.4, and no weight moved by more than 0.036 %FS.
@@ -119,4 +119,4 @@ A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machin
 
 On the machine of those runs, these figures set a floor. Each spur run has to power up, calibrate and read its outputs, about 600 ns of the whole circuit at about 1.3 CPU-seconds per ns, so the nine spur runs alone need about 120 CPU-minutes, and wake, taps and taps_full add about 100 more. The budget cannot be met with the rows' runs on this simulator without a faster calibration or fewer whole-circuit runs. The CI run with these changes took 556 CPU-minutes of user time and 82 minutes on 8 cores, against 476 and 67 before. The decks that did not change took 20 to 40 % more CPU time than in the run before, so the machine's load moved the total as much as the changes did.
 
-6. The merged extraction and one calibration run. Every bench now simulates the summing core with the parallel fingers of each device merged (1,321 PSP devices in the whole circuit against 1,711), and the wake time comes from the spur runs, so the wake bench left the configuration. spur's record grew by about 110 ns for the two input periods that its wake time compares. The CI run of 87115f2 took 169 CPU-minutes and 24 minutes on 8 cores, within the budget. Part of that gain is the machine, not the design: on the machine of that run the last landing's taps run at tt took 9.2 CPU-minutes against the 17.6 to 18.1 recorded in its own CI, so the same benches run about 1.9 times faster there, and on a machine as slow as that one this CI would take about 330 CPU-minutes. The README gives each bench's CPU time.
+6. The merged extraction and one calibration run. Every bench now simulates the summing core with the parallel fingers of each device merged (1,321 PSP devices in the whole circuit against 1,711), and the wake time comes from the spur runs, so the wake bench left the configuration. spur's record grew by about 110 ns for the two input periods that its wake time compares. The CI run of 87115f2 took 169 CPU-minutes and 24 minutes on 8 cores, and a second run of the same circuit, with only documentation changed, took 201 CPU-minutes and 29 minutes with the same figures, so the budget is met in one run and missed by one CPU-minute in the other. Most of the gain is the machine, not the design: on the machine of that run the last landing's taps run at tt took 9.2 CPU-minutes against the 17.6 to 18.1 recorded in its own CI, so the same benches run about 1.9 times faster there, and on a machine as slow as that one this CI would take about 330 to 390 CPU-minutes. The README gives each bench's CPU time.

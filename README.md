@@ -71,7 +71,7 @@ settle on the merged extraction gives 0.163 % at tt, 0.548 % at ss_cold and 0.17
 
 ## CPU time
 
-Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, within the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. Of these, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 6.4 to 9.8 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
+Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. A second `.ci/run`, in a clean clone of be73b03, whose changes from 87115f2 are documentation only, gave the same values.csv and took 201 CPU-minutes and 29 minutes, with the whole-circuit benches 10 to 30 % slower, so the machine's load moves the total by about a fifth and the aim is not met in every run. signoff/pending keeps ci_budget open with both figures. In the first run, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 6.4 to 9.8 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
 
 | Configuration | Bench | Runs in CI | CPU-minutes a run | Sum | Simulated a run | CPU-minutes per simulated us |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Each ngspice run is one thread. The `.ci/run` behind the results table, in a cle
 | baytap | noise | 3 | 0.1 | 0.3 | | |
 | both | flow, logic, DRC, LVS, extraction, netlisting, pytest and other tools | | | 2.7 | | |
 
-The last landing's CI was recorded at 507 to 556 CPU-minutes on the machine of its session. On the machine of the run above, with the stock ngspice and five runs side by side, that landing (commit e710a97, Magic's per-finger netlist and a separate wake bench) took 9.2 CPU-minutes for taps at tt, against 17.6 to 18.1 recorded then and 6.3 here with the merged extraction. Its spur samples at tt took 10.5 to 11.0 CPU-minutes each and its wake run 11.5. Scaled by the taps run, which is rough because five runs shared the machine there against eight in CI, that landing's whole CI would take about 270 CPU-minutes on this machine, so the machine accounts for most of the drop, and the merged extraction and the dropped wake bench for about 100 CPU-minutes, while each spur record grew by about 110 ns for the two input periods that the wake time compares. On a machine as slow as the last landing's, this CI would take about 330 CPU-minutes.
+The last landing's CI was recorded at 507 to 556 CPU-minutes on the machine of its session. On the machine of the run above, with the stock ngspice and five runs side by side, that landing (commit e710a97, Magic's per-finger netlist and a separate wake bench) took 9.2 CPU-minutes for taps at tt, against 17.6 to 18.1 recorded then and 6.3 here with the merged extraction. Its spur samples at tt took 10.5 to 11.0 CPU-minutes each and its wake run 11.5. Scaled by the taps run, which is rough because five runs shared the machine there against eight in CI, that landing's whole CI would take about 270 CPU-minutes on this machine, so the machine accounts for most of the drop, and the merged extraction and the dropped wake bench for about 100 CPU-minutes, while each spur record grew by about 110 ns for the two input periods that the wake time compares. On a machine as slow as the last landing's, this CI would take about 330 to 390 CPU-minutes.
 
 ## Using it
 
