@@ -119,7 +119,7 @@ def test_fingers_merge_with_areas_on_their_nodes(tmp_path, capsys):
     assert wide.numbers["w"] == pytest.approx(2e-6, rel=1e-6, abs=0) and devices["X5"].count == 1
     assert devices["X6"].numbers["m"] == 2
     assert target.read_text().split("\n")[:3] == [
-        "* pair, extracted by Magic",
+        "* pair, written by hand in the form of Magic's extraction",
         "* parallel fingers merged and shorted dummies dropped by layout/merge.py",
         ".subckt pair IN OUT TAIL VDD VSS",
     ]
