@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -288,3 +291,14 @@ def test_an_output_stuck_at_zero_fails(dead):
         table.table[:, COLUMN[name]] = 0.45
     with pytest.raises(MeasurementError):
         spur.ready(table, spur.RECORD)
+
+
+def test_deck_follows_the_window():
+    print("tb/spur.sp: input period and record tail against the script's window")
+    deck = (Path(__file__).resolve().parents[1] / "tb" / "spur.sp").read_text()
+    tail = re.findall(r"^let tail = 5n\*ceil\(crossed/5n\) \+ ([\d.]+)n$", deck, re.MULTILINE)
+    frequencies = re.findall(r"^vin[pn] \S+ 0 sin\(0\.85 -?[\d.]+ ([\d.]+)meg ", deck, re.MULTILINE)
+    assert len(tail) == 1 and len(frequencies) == 2
+    assert float(tail[0]) == (spur.COMPARED * spur.RECORD + 1) * spur.PERIOD_NS + spur.HOLD_NS
+    for frequency in frequencies:
+        assert 1e3 / float(frequency) == spur.RECORD * spur.PERIOD_NS / spur.SIGNAL_BIN
