@@ -119,4 +119,4 @@ A whole `.ci/run` took 431 CPU-minutes against the 200 that keep a 2-core machin
 
 On the machine of those runs, these figures set a floor. Each spur run has to power up, calibrate and read its outputs, about 600 ns of the whole circuit at about 1.3 CPU-seconds per ns, so the nine spur runs alone need about 120 CPU-minutes, and wake, taps and taps_full add about 100 more. The budget cannot be met with the rows' runs on this simulator without a faster calibration or fewer whole-circuit runs. The CI run with these changes took 556 CPU-minutes of user time and 82 minutes on 8 cores, against 476 and 67 before. The decks that did not change took 20 to 40 % more CPU time than in the run before, so the machine's load moved the total as much as the changes did.
 
-6. The merged extraction and one calibration run. Every bench now simulates the summing core with the parallel fingers of each device merged (1,321 PSP devices in the whole circuit against 1,711), and the wake time comes from the spur runs, so the wake bench left the configuration. spur's record grew by about 110 ns for the two input periods that its wake time compares. The CI run of 87115f2 took 169 CPU-minutes and 24 minutes on 8 cores, and two more runs of the same circuit, with only documentation and test cases changed, took 201 and 206 CPU-minutes and 29 and 30 minutes with the same figures, so the budget is met in one run of three. Most of the gain is the machine, not the design: on the machine of that run the last landing's taps run at tt took 9.2 CPU-minutes against the 17.6 to 18.1 recorded in its own CI, so the same benches run about 1.9 times faster there, and on a machine as slow as that one this CI would take about 330 to 390 CPU-minutes. The README gives each bench's CPU time.
+6. The merged extraction and one calibration run. Every bench now simulates the summing core with the parallel fingers of each device merged (1,321 PSP devices in the whole circuit against 1,711), and the wake time comes from the spur runs, so the wake bench left the configuration. spur's record grew by about 110 ns for the two input periods that its wake time compares. The CI run of 87115f2 took 169 CPU-minutes and 24 minutes on 8 cores, and three more runs of the same circuit, with only documentation and tests changed, took 201, 206 and 214 CPU-minutes and 29 to 30 minutes with the same figures, so the budget is met in one run of four. Most of the gain is the machine, not the design: on the machine of that run the last landing's taps run at tt took 9.2 CPU-minutes against the 17.6 to 18.1 recorded in its own CI, so the same benches run about 1.9 times faster there, and on a machine as slow as that one this CI would take about 330 to 390 CPU-minutes. The README gives each bench's CPU time.

@@ -186,7 +186,7 @@ A review of the first circuit's netlists and benches, with short block decks at 
    * - R9
      - CI took 420 CPU-minutes, with the largest transient step pinned at 50 ps and each taps_full half at 41 minutes.
      - serious
-     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods. With the merged extraction and the wake time taken from spur (R12), CI took 169 to 206 CPU-minutes in three runs, and ci_budget in signoff/pending keeps it open.
+     - Largest step 0.5 ns, records end at their last measurement, tap schedules two sets per 22 periods. With the merged extraction and the wake time taken from spur (R12), CI took 169 to 214 CPU-minutes in four runs, and ci_budget in signoff/pending keeps it open.
      - The README's table of CPU times.
    * - R10
      - The pending list claimed that the fault check reruns the whole clean specification.
@@ -217,7 +217,7 @@ A review of the circuit with its corners closed and its summing core drawn found
      - CI takes 507 to 556 CPU-minutes against 200. The drawn cells are simulated finger by finger (1,711 PSP devices in the whole circuit), and the wake bench repeats the power-up and calibration of every spur sample.
      - serious
      - Both configurations sign off on the project's own extraction of ota and cmfb with the parallel fingers of each device merged (layout/merge.py). spur prints the ready time, and the wake bench left the configuration. The calibration records are still the largest cost.
-     - The README's CPU table: 169, 201 and 206 CPU-minutes in three CI runs of the same circuit, with each bench's share; ci_budget in signoff/pending while the aim of 200 is not met in every run.
+     - The README's CPU table: 169 to 214 CPU-minutes in four CI runs of the same circuit, with each bench's share; ci_budget in signoff/pending while the aim of 200 is not met in every run.
    * - R13
      - At ff, 85 C, 1.08 V the set -14 +12 -15 +7 gives 2.76 %FS against 3, the other taps' codes move one weight by 2.9 %, and `make sim` normalizes each tap by a full-scale set read on the other OTA, so the OTAs' 1.2 % gain difference enters every error.
      - moderate

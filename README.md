@@ -71,7 +71,7 @@ settle on the merged extraction gives 0.163 % at tt, 0.548 % at ss_cold and 0.17
 
 ## CPU time
 
-Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. A second `.ci/run`, in a clean clone of be73b03, whose changes from 87115f2 are documentation only, gave the same values.csv and took 201 CPU-minutes and 29 minutes, with the whole-circuit benches 10 to 30 % slower. A third, in a clean clone of 94ad51a, which changes the first line of three test cases, also gave the same values.csv and took 206 CPU-minutes and 30 minutes. The machine's load moves the total by about a fifth, and the aim is met in one run of three. signoff/pending keeps ci_budget open with these figures. In the first run, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 6.4 to 9.8 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
+Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. A second `.ci/run`, in a clean clone of be73b03, whose changes from 87115f2 are documentation only, gave the same values.csv and took 201 CPU-minutes and 29 minutes, with the whole-circuit benches 10 to 30 % slower. A third, in a clean clone of 94ad51a, which changes the first line of three test cases, also gave the same values.csv and took 206 CPU-minutes and 30 minutes, and a fourth, in a clean clone of 29df6ca, which adds a test, took 214 CPU-minutes and 30 minutes with the same values.csv. The machine's load moves the total by about a quarter, and the aim is met in one run of four. signoff/pending keeps ci_budget open with these figures. In the first run, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 6.4 to 9.8 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
 
 | Configuration | Bench | Runs in CI | CPU-minutes a run | Sum | Simulated a run | CPU-minutes per simulated us |
 |---|---|---|---|---|---|---|
