@@ -32,7 +32,7 @@ C1 ?= -8
 C2 ?= 4
 C3 ?= -2
 
-.PHONY: all cells cosim gds merged layout sim cal crossings check clean
+.PHONY: all cells cosim gds merged layout sim cal crossings model yield plots datasheet logic-supply check clean
 
 all: cells cosim gds merged
 
@@ -123,6 +123,45 @@ cal: cells cosim
 	@echo "cal: corner $(CORNER) (passives $(PASSIVE_$(CORNER))), $(TEMP) C, VDD $(VDD) V, codes 15 -8 4 -2, 0.4 Vpp square over 10 periods, EN released with PP high"
 	$(call run_deck,cal,tb/wake.sp,)
 	@python3 scripts/wake.py $(BUILD)/cal/wake.dat
+
+# fit the model from the block runs of one corner, and compare it with one impulse pair
+# CORNER tt, ss and ff name the sign-off corners tt, ss_cold and ff_hot, whose supply,
+# temperature and passives the block runs take.
+SIGNOFF_CORNER_tt := tt
+SIGNOFF_CORNER_ss := ss_cold
+SIGNOFF_CORNER_ff := ff_hot
+MODEL_RUN = $(BUILD)/model/$(1)/spec/model/$(SIGNOFF_CORNER_$(1))
+
+model: cells merged
+	@[ -n "$(SIGNOFF_CORNER_$(CORNER))" ] || { echo "CORNER must be tt, ss or ff"; exit 1; }
+	signoff sim signoff/baytap.toml model --corner $(SIGNOFF_CORNER_$(CORNER)) --out $(BUILD)/model/$(CORNER)
+	@python3 model/report.py $(call MODEL_RUN,$(CORNER))/fit.json
+
+# calibrate the model over 10,000 fixed-seed mismatch draws at each corner
+# A corner's fit is made first where make model has not run there.
+yield: cells merged
+	@for corner in tt ss ff; do \
+	  [ -f $(BUILD)/model/$$corner/spec/model/*/fit.json ] || $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; \
+	done
+	python3 model/calibration_yield.py $(BUILD)/model/yield.json $(foreach corner,tt ss ff,$(call MODEL_RUN,$(corner))/fit.json)
+
+# route the calibration logic and write its supply currents to spice/logic_supply.sp
+# flow/run.sh fails while that file disagrees with its power reports, so here it writes the file instead.
+LOGIC_POWER := $(BUILD)/flow/power_typ.rpt $(BUILD)/flow/power_slow.rpt $(BUILD)/flow/power_fast.rpt
+
+$(LOGIC_POWER) &: rtl/cal_sar.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+	bash flow/run.sh --write-supply
+
+logic-supply: $(LOGIC_POWER)
+	python3 scripts/logic_power.py write $(LOGIC_POWER) spice/logic_supply.sp
+
+# plot the last signoff run of signoff/baytap.toml, make cal and the model into doc/
+plots:
+	python3 scripts/plots.py
+
+# collect every figure of the last signoff runs and the model into doc/datasheet.md
+datasheet: plots
+	python3 scripts/datasheet.py
 
 # block benches at the crossings of the ranges, outside CI
 # Each run is one ngspice thread; the table goes to doc/crossings.md.

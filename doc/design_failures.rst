@@ -101,6 +101,14 @@ Comparator noise at ff_hot (open)
 ---------------------------------
 The comparator's input-referred noise, estimated from the input pair's gm integrated over one strobe, is 184 uV rms at ff_hot against the plan's 150 (139 uV at tt, 92 uV at ss_cold). The integration is shortest at ff_hot. Integration capacitors of 12.5 um brought ff_hot to 159 uV, but the comparator then made 8 wrong decisions at ss_cold on 0.5 mV, so that change was dropped. The calibration takes a majority of three strobes for its last two decisions against this noise, and spur_cal is met on every sample.
 
+Model fitted from one slot
+--------------------------
+The model's first path run held one slot of the delay line, so that only the summer and one slot's tap units would be fitted. Its bit gains predicted the whole circuit's taps 2.0 to 2.4 % high at tt (model agreement 2.04 %FS against 1). In the whole circuit four units are read into the summing node in every period, each loading it with 15 Cu whatever its code, and one slot gave the summer only one, so its feedback factor and with it the closed-loop gain were too high. The path run now holds the whole delay line and both summers, and only its codes differ from the agreement's pair: one bit on each tap, so that the fit finds every bit's gain. The agreement at tt fell to 0.34 %FS.
+
+Path sets that tie taps and bits
+--------------------------------
+The first pair of path sets, 8 4 2 1 and 1 2 4 8, put each bit on two taps that share no other bit, so the fit's equations split into two groups, and the share of gain between tap factors and bit gains of one group against the other was left open. The fit took the least-squares solution of smallest norm, and a known answer in tests/test_model.py came back 0.46 % off. The sets are now 8 4 2 1 and 4 2 1 8, which link every tap to every bit through one chain, and the fit fails when its equations lose rank.
+
 Spur after calibration at ss_cold on new mismatch draws (open)
 --------------------------------------------------------------
 Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures.

@@ -8,6 +8,10 @@ if [[ ! -f flow/config.mk || -z "${FLOW_HOME:-}" ]]; then
   echo "flow/run.sh runs from the project root with FLOW_HOME set" >&2
   exit 1
 fi
+if [[ $# -gt 1 || ( $# -eq 1 && $1 != --write-supply ) ]]; then
+  echo "usage: flow/run.sh [--write-supply]" >&2
+  exit 1
+fi
 
 export TMPDIR=/tmp
 export WORK_HOME=build/flow
@@ -71,3 +75,38 @@ for corner in slow fast; do
     grep -E "^${check}_slack_${corner}_ns = -?[0-9]+\.[0-9]+$" "$log"
   done
 done
+
+# Count the flops of the search state
+# The state register carries fsm_encoding "none", so synthesis must keep its three bits as they are.
+state_flops=$(grep -cE '^ *sg13g2_(s?df|dl[hl])[a-z0-9_]* \\state\[[0-9]+\]' "$FLOW_RESULTS/1_2_yosys.v" || true)
+if [[ "$state_flops" != 3 ]]; then
+  echo "the synthesized netlist holds '$state_flops' flops of state, not 3" >&2
+  exit 1
+fi
+echo "state_flops = $state_flops"
+
+# Report power in operation at typ and in power-down at the slow and fast Liberty
+# The kit has no Liberty at ff, 1.32 V, 85 C, the corner of the idle-current row, so
+# scripts/logic_power.py bounds the logic there from the slow report.
+reports=()
+for corner in typ slow fast; do
+  activity=powerdown
+  [[ $corner == typ ]] && activity=operation
+  FLOW_LIBS=$(lookup "${corner^^}_LIB_FILES")
+  report=build/flow/power_$corner.rpt
+  log=build/flow/power_$corner.log
+  if ! FLOW_ACTIVITY=$activity FLOW_LIBS=$FLOW_LIBS FLOW_POWER_REPORT=$report \
+      openroad -exit -no_init flow/power.tcl > "$log" 2>&1; then
+    tail -20 "$log" >&2
+    exit 1
+  fi
+  grep '^# ' "$log"
+  reports+=("$report")
+done
+
+# Hold spice/logic_supply.sp to this run's reports
+if [[ $# -eq 1 ]]; then
+  python3 scripts/logic_power.py write "${reports[@]}" spice/logic_supply.sp
+else
+  python3 scripts/logic_power.py check "${reports[@]}" spice/logic_supply.sp
+fi

@@ -1,6 +1,10 @@
 """Summing core layout plot"""
 
+import datetime
+import struct
+import subprocess
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +15,8 @@ CELLS = ["ota", "cmfb"]
 OUTPUT = ROOT / "doc" / "sumcore_layout.png"
 GAP = 6.0
 TEXT = (200, 0)
+SCALE_UM = 10.0
+TITLE = "Summing core layout, ota and cmfb on IHP SG13G2"
 
 # name, GDS layer, colour and dither pattern (0 solid, 1 hollow, others stippled)
 LAYERS = [
@@ -34,6 +40,23 @@ def write(cell, text, x, y, height):
     cell.shapes(cell.layout().layer(*TEXT)).insert(glyphs)
 
 
+def caption(path, title, description):
+    """Add the datasheet's caption to the PNG as tEXt chunks after its header."""
+    data = path.read_bytes()
+    chunks = b""
+    for key, text in (("Title", title), ("Description", description)):
+        body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
+        chunks += struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    header = 8 + 8 + 13 + 4
+    path.write_bytes(data[:header] + chunks + data[header:])
+
+
+def checkout():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    return commit + " with uncommitted changes" * bool(changes)
+
+
 def main():
     # place the cells side by side, each with its name above it
     layout = db.Layout()
@@ -54,10 +77,18 @@ def main():
         x += box.width() + GAP
         height = max(height, box.height())
 
+    # add the title above and a scale bar below the cells
+    width = x - GAP
+    write(top, TITLE, 0.0, height + 7.0, 3.0)
+    top.shapes(layout.layer(*TEXT)).insert(db.DBox(0.0, -3.0, SCALE_UM, -2.4))
+    for end in (0.0, SCALE_UM - 0.3):
+        top.shapes(layout.layer(*TEXT)).insert(db.DBox(end, -3.6, end + 0.3, -1.8))
+    write(top, f"{SCALE_UM:g} um", SCALE_UM + 1.5, -3.5, 1.5)
+
     # add a legend of the layers below
-    step = (x - GAP) / 5
+    step = width / 5
     for index, (label, layer, colour, dither) in enumerate(LAYERS):
-        left, y = step * (index % 5), -4.0 - 3.5 * (index // 5)
+        left, y = step * (index % 5), -8.0 - 3.5 * (index // 5)
         top.shapes(layout.layer(*layer)).insert(db.DBox(left, y, left + 2.0, y + 2.0))
         write(top, label, left + 2.8, y + 0.3, 1.5)
 
@@ -80,6 +111,9 @@ def main():
     view.zoom_fit()
     OUTPUT.parent.mkdir(exist_ok=True)
     view.save_image(str(OUTPUT), 900, 1000)
+    drawn = max(path.stat().st_mtime for path in (ROOT / "build" / "gds").glob("*.gds"))
+    moment = datetime.datetime.fromtimestamp(drawn, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    caption(OUTPUT, TITLE, f"Source: drawn layout, build/gds of layout/draw.tcl. Run: make gds, GDS written {moment}, plotted at checkout {checkout()}.")
     print(f"plot.py: wrote {OUTPUT.relative_to(ROOT)}, {OUTPUT.stat().st_size // 1024} kB")
 
 

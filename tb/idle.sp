@@ -63,6 +63,14 @@ vsummers vdd vddsummers 0
 vcomparator vdd vddcomparator 0
 vphasegen vdd vddphasegen 0
 vdrivers vdd vdddrivers 0
+vlogic vdd vddlogic 0
+
+* calibration logic's leakage
+* The co-simulated logic draws nothing, so its branch draws the bound of spice/logic_supply.sp: the routed
+* logic's power-down leakage at the slow Liberty (1.08 V, 125 C) times 12, the most that the kit's netlists of
+* its cells leak at ff, 1.32 V, 85 C over that corner. The kit has no Liberty at ff_hot.
+.include ../spice/logic_supply.sp
+xlogic vddlogic vss logic_leakage_bound
 
 * The core below repeats spice/core.sp with each block on its own supply branch, the tap switches in the delay line's.
 
@@ -188,7 +196,7 @@ xdrvdone done_l done vdddrivers vss driver
 * Use ngspice's default solver here. With a zero-volt source in every supply branch, KLU took ten times the
 * CPU time after EN and stopped on a timestep too small during the supply ramp.
 .option reltol=1e-3 vntol=1e-6 abstol=1e-12
-.save i(vdd) i(vbias) i(vinbuf) i(vline) i(vsummers) i(vcomparator) i(vphasegen) i(vdrivers) v(vdd) v(en) v(biasok)
+.save i(vdd) i(vbias) i(vinbuf) i(vline) i(vsummers) i(vcomparator) i(vphasegen) i(vdrivers) i(vlogic) v(vdd) v(en) v(biasok)
 + v(lclk) v(ppl) v(strobe) v(comp) v(acq0) v(acqb0) v(top0) v(rd0) v(ampa) v(rsta) v(ampb) v(rstb)
 .control
 run
@@ -209,6 +217,8 @@ end
 * read both cases: EN held low for 250 ns from power-up, and 210 ns after EN fell from operation
 * The held case is read late because the summers' floating nodes leak down for about 200 ns after the ramp.
 let worst = 0
+let transistors = 0
+let logic = 0
 let switching = 0
 let swing_failures = 0
 let index = 0
@@ -221,7 +231,7 @@ foreach start 250n 660n
   end
   let stop = $start + 50n
   let blocks = 0
-  foreach block bias inbuf line summers comparator phasegen drivers
+  foreach block bias inbuf line summers comparator phasegen drivers logic
     let current = 1
     meas tran current avg i(v$block) from=$start to=$&stop
     if current ge 1
@@ -238,9 +248,14 @@ foreach start 250n 660n
     echo "idle: the supply branches do not add up to the supply current"
     let failed = failed + 1
   end
+  let logic_current = 1
+  meas tran logic_current avg i(vlogic) from=$start to=$&stop
   let total_ua = total*1e6
-  echo {$case}_transistors_ua = $&total_ua
+  let transistors_ua = (total - logic_current)*1e6
+  echo {$case}_transistors_ua = $&transistors_ua
   let worst = max(worst, total_ua)
+  let transistors = max(transistors, transistors_ua)
+  let logic = max(logic, logic_current*1e6)
 
   * check that every switch drive and logic clock stays still
   foreach node lclk ppl strobe comp acq0 acqb0 top0 rd0 ampa rsta ampb rstb
@@ -260,17 +275,10 @@ end
 if failed > 0
   echo "idle: a measurement failed, no figures printed"
 else
-  * logic leakage, an estimate
-  * The co-simulated logic draws nothing, so a bound on its leakage is added. The kit has no fast Liberty at 85 C.
-  * The slow library (1.08 V, 125 C) gives 0.31 uA for the 277 cells of the routed logic from flow/, each cell in its
-  * leakiest state, and the kit's netlists of those cells leak at most 12 times more at ff, 1.32 V, 85 C than at ss,
-  * 1.08 V, 125 C in ngspice (every input low, then every input high), so the bound is 12 x 0.31 = 3.8 uA.
-  let estimate = 3.8
-  let current_ua = worst + estimate
   let switching_mv = switching*1000
-  echo "logic_leakage_estimate_ua = $&estimate"
-  echo "transistor_current_ua = $&worst"
-  echo "current_ua = $&current_ua"
+  echo "logic_leakage_bound_ua = $&logic"
+  echo "transistor_current_ua = $&transistors"
+  echo "current_ua = $&worst"
   echo "switching_mv = $&switching_mv"
   echo "switching_failures = $&swing_failures"
 end

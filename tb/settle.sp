@@ -240,5 +240,15 @@ if abs(settled) < 0.1
 end
 let error = 100*abs(short - settled)/abs(settled)
 echo "error_pct = $&error"
+
+* write the differential output from the start of period 44 to the settled point for the datasheet's plot
+* linearize puts it on the 50 ps grid of the tran line from 0, so points 4400 to 5000 are 220 to 250 ns.
+linearize v(outap) v(outan)
+let window_time = time[4400,5000]
+let window_out = v(outap)[4400,5000] - v(outan)[4400,5000]
+setscale window_time
+set wr_singlescale
+set wr_vecnames
+wrdata settle_window.dat window_out
 .endc
 .end

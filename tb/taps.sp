@@ -16,6 +16,12 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 + cal sel comp lclk ppl biasok outap outan outbp outbn vdd vss core
 .include ../spice/core.sp
 
+* calibration logic in operation
+* No logic runs here, since sources hold the trims, so a current source draws the routed logic's typ
+* operating power from spice/logic_supply.sp. The power row is judged at tt alone.
+.include ../spice/logic_supply.sp
+xlogic vdd vss logic_operation
+
 * transient, held ADC samples written for the weight extraction
 .tran 50p {tstop} 0 0.5n uic
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12

@@ -1,0 +1,31 @@
+model path: tap weight of each bit through the delay line into both summers
+
+* link sources and ADC loads
+.include harness.inc
+
+* enable after 20 ns, no calibration, trims at mid-code
+.include nocal.inc
+
+* single-bit codes and impulses, written by the model bench
+.include path_stim.inc
+
+* input path, delay line and summers of the core, the comparator idle
+* All five slots are needed, because the four units read in every period set the summers' feedback factor.
+xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
++ c0s c0m3 c0m2 c0m1 c0m0 c1s c1m3 c1m2 c1m1 c1m0 c2s c2m3 c2m2 c2m1 c2m0 c3s c3m3 c3m2 c3m1 c3m0
++ trima5 trima4 trima3 trima2 trima1 trima0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++ cal sel comp lclk ppl biasok outap outan outbp outbn vdd vss core
+.include spice/core.sp
+
+* transient, held ADC samples and the follower output written for the fit
+.tran 50p {tstop} 0 0.5n uic
+.option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
+.save v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.bufp) v(xdut.bufn)
+.control
+run
+let bufd = v(xdut.bufp) - v(xdut.bufn)
+linearize v(adcap) v(adcan) v(adcbp) v(adcbn) bufd
+set wr_singlescale
+set wr_vecnames
+wrdata path.dat v(adcap) v(adcan) v(adcbp) v(adcbn) bufd
+.endc
