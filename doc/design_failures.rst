@@ -109,6 +109,14 @@ Path sets that tie taps and bits
 --------------------------------
 The first pair of path sets, 8 4 2 1 and 1 2 4 8, put each bit on two taps that share no other bit, so the fit's equations split into two groups, and the share of gain between tap factors and bit gains of one group against the other was left open. The fit took the least-squares solution of smallest norm, and a known answer in tests/test_model.py came back 0.46 % off. The sets are now 8 4 2 1 and 4 2 1 8, which link every tap to every bit through one chain, and the fit fails when its equations lose rank.
 
+Calibration yield below 99.9 % (open)
+--------------------------------------
+`make yield` calibrates the fitted model over 10,000 fixed-seed draws at each corner, with the summer's output noise and the comparator's noise on every strobe and the majority of three for the last two decisions. The fs/2 spur after calibration meets -38 dBc on 99.85 % of draws at tt (median -50.1 dBc, worst -35.4), 99.98 % at ss_cold (worst -37.1) and 99.56 % at ff_hot (worst -35.5). Every draw ended inside the trim range. The misses come from decisions near the threshold, where the summer's own output noise of 0.64 to 0.87 mVrms, five times the comparator's, moves a decision by a step. The yield is below the plan's 99.9 % at tt and ff_hot, so the plan's fallback applies: a finer trim segment for the last decisions. It is not built, and signoff/pending lists it as trim_fine_segment.
+
+Model fault run one corner at a time
+------------------------------------
+In the first CI run with the model bench, its seven block runs took 14 to 15 minutes a corner one after the other. signoff runs a planted fault's row one corner after the other, so the fault on the tap units kept CI busy for about 40 minutes on one core after the other checks had ended, and the whole `.ci/run` took about 110 minutes on 8 cores. The bench now runs its block runs three at a time, each ngspice run with one thread in a folder of its own, which gave the same figures at tt in 6.4 minutes.
+
 Spur after calibration at ss_cold on new mismatch draws (open)
 --------------------------------------------------------------
 Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, and a review of the circuit with its corners closed and its summing core drawn added ten more. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, a review of the circuit with its corners closed and its summing core drawn added ten more, and the error-and-noise model found three faults of the plan. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
 
 Review of the plan
 ------------------
@@ -258,3 +258,33 @@ A review of the circuit with its corners closed and its summing core drawn found
      - minor
      - Not built yet: the input amplitude set per corner for 400 mVpp at the output.
      - Pending, key spur_swing.
+
+Faults that the model finds in the plan
+---------------------------------------
+
+The model (model/baytap_model.py) is fitted at each corner from the model bench's block runs. The rows below compare its figures with the plan's budgets. The yield figures come from `make yield` on the fits of the model bench, 10,000 fixed-seed draws a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The spur budget of row 2 takes the final step and the comparator's noise, but every strobe also sees the summer's own output noise (755 uVrms at tt, 636 at ss_cold, 871 at ff_hot, with the kT/C of the read units and the reset node), five times the comparator's. Decisions near the threshold then end a step away, and the model's calibration meets -38 dBc on 99.85 % of draws at tt, 99.98 % at ss_cold and 99.56 % at ff_hot, against the plan's 99.9 %.
+     - serious
+     - Not built yet: the plan's fallback, a finer trim segment for the last decisions (or more strobes in the majority).
+     - `make yield`; pending, key trim_fine_segment.
+   * - M2
+     - The summer's DC loop gain from the loop bench (25.5 dB at tt, 31.5 dB at ss_cold, 15.0 dB at ff_hot) gives a charge-amplifier gain T/(1 + T) that puts the full-scale tap 2.1 %, 1.5 % and 4.8 % below the transistors' taps, so the loop bench's small-signal gain at the quiescent point does not give the tap gain that the plan's gain budget assumes.
+     - moderate
+     - The model takes the summer's gain from the path run's held outputs instead, and agrees with the transistors within 0.35, 0.68 and 0.31 %FS. The loop gain row of the crossing review stays open.
+     - model bench (row model_agreement); pending, key loop_gain_crossing.
+   * - M3
+     - The model, whose comparator has one threshold for both OTAs, puts the worst spur of 10,000 draws at ss_cold at -37.1 dBc, while the transistors give -33.4 dBc on one of three samples. The miss therefore comes from a threshold that differs between the two OTAs' decisions, the case of R15, and not from the trim step or the noise.
+     - serious
+     - Not built yet: the comparator decides on a copy of the output sampled at the strobe.
+     - `make yield` against spur at ss_cold; pending, keys comparator_sampled_input and spur_cal.

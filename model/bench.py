@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,15 +26,17 @@ SFDR_SEED = 1
 FAILED_RUN = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|Cannot open|failed to load|"
                         r"no such vector|is not a valid", re.MULTILINE)
 
-# Block runs in order of cost; each deck lies in tb/ or tb/model/
+WORKERS = 3
+
+# Block runs, the longest first; each deck lies in tb/ or tb/model/ and runs in a folder of its own
 RUNS = (
-    ("units", "tb/model/units.sp"),
-    ("follower", "tb/model/follower.sp"),
-    ("trimdac", "tb/model/trimdac.sp"),
-    ("noise", "tb/noise.sp"),
-    ("comparator", "tb/comparator.sp"),
     ("path", "tb/model/path.sp"),
     ("pair", "tb/model/pair.sp"),
+    ("comparator", "tb/comparator.sp"),
+    ("trimdac", "tb/model/trimdac.sp"),
+    ("follower", "tb/model/follower.sp"),
+    ("noise", "tb/noise.sp"),
+    ("units", "tb/model/units.sp"),
 )
 
 
@@ -84,7 +87,14 @@ def write_spiceinit(folder):
 
 
 def simulate(name, deck, env, folder):
-    """One block run in its own file; a failed simulation stops the bench."""
+    """One block run, one ngspice thread in its own folder; a failed simulation stops the bench."""
+    folder = folder / name
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+    if name == "path":
+        (folder / "path_stim.inc").write_text(path_stimulus())
+    if name == "pair":
+        (folder / "pair_stim.inc").write_text(stimulus.stimulus([[PAIR_SET]]))
     title = (ROOT / deck).read_text().split("\n", 1)[0]
     body = inline(ROOT / deck, folder).split("\n", 1)[1]
     text = f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n"
@@ -130,13 +140,13 @@ def agreement(params, measured, codes):
 def evaluate(env, folder, logs):
     """Fit the model from the block runs' records and compare it with the pair."""
     tables = {
-        "follower": weights.read_wrdata(folder / "follower.dat", ("time", "vind", "voutd", "vcm")),
-        "path": weights.read_wrdata(folder / "path.dat", weights.COLUMNS + ("bufd",)),
+        "follower": weights.read_wrdata(folder / "follower" / "follower.dat", ("time", "vind", "voutd", "vcm")),
+        "path": weights.read_wrdata(folder / "path" / "path.dat", weights.COLUMNS + ("bufd",)),
     }
     figures = {name: read_figures(text) for name, text in logs.items() if name not in ("path", "pair")}
     params = fit(env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]),
                  figures, tables, PATH_SETS)
-    measured = transistor_taps(weights.read_wrdata(folder / "pair.dat"), PAIR_SET)
+    measured = transistor_taps(weights.read_wrdata(folder / "pair" / "pair.dat"), PAIR_SET)
     predicted, difference = agreement(params, measured, PAIR_SET)
     sample = model.draw(params, np.random.default_rng(SFDR_SEED))
     codes = model.calibrate(params, sample, np.random.default_rng(SFDR_SEED))
@@ -169,10 +179,9 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        write_spiceinit(folder)
-        (folder / "path_stim.inc").write_text(path_stimulus())
-        (folder / "pair_stim.inc").write_text(stimulus.stimulus([[PAIR_SET]]))
-        logs = {name: simulate(name, deck, env, folder) for name, deck in RUNS}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {name: pool.submit(simulate, name, deck, env, folder) for name, deck in RUNS}
+            logs = {name: job.result() for name, job in jobs.items()}
         results = evaluate(env, folder, logs)
     except (BenchError, FitError, model.ModelError, weights.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -211,3 +211,29 @@ def test_path_sets_that_leave_taps_and_bits_tied_fail():
     table, sets = synthetic_path([0.26, 0.131, 0.066, 0.0327], [1] * 4, 0.0, (0, 0), sets=((8, 4, 2, 1), (1, 2, 4, 8)))
     with pytest.raises(fit.FitError):
         fit.path_fit(table, list(sets), 0.85)
+
+
+def test_yield_summary_counts_the_share_at_the_limit():
+    import calibration_yield
+    spurs = np.array([-50.0, -45.0, -38.0, -37.9, -60.0])
+    found = calibration_yield.summary(spurs, np.array([True, True, True, True, False]))
+    assert found["share_pct"] == pytest.approx(80.0)
+    assert found["spur_dbc"]["worst"] == pytest.approx(-37.9)
+    assert found["spur_dbc"]["median"] == pytest.approx(-45.0)
+    assert found["in_span_pct"] == pytest.approx(80.0)
+    reordered = calibration_yield.summary(spurs[::-1], np.ones(5, dtype=bool))
+    assert reordered["spur_dbc"]["worst"] == pytest.approx(-37.9)
+
+
+def test_yield_draws_are_fixed_and_a_garbled_fit_fails(tmp_path):
+    import calibration_yield
+    import report
+    params = ideal(offset_sigma_v=0.017, amplify_noise_v=300e-6, comparator_noise_v=100e-6)
+    first = calibration_yield.spur_distribution(params, 20)[0]
+    second = calibration_yield.spur_distribution(params, 20)[0]
+    assert np.array_equal(first, second)
+    broken = tmp_path / "fit.json"
+    broken.write_text('{"corner": "tt", "follower_gain": "high"')
+    with pytest.raises(ValueError):
+        report.load(broken)
+    assert calibration_yield.main(["yield", str(tmp_path / "out.json"), str(broken)]) == 1

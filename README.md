@@ -34,8 +34,8 @@ Every analog figure below was simulated in ngspice with the kit's models. The su
 | fs/2 spur after calibration, worst of the mismatch samples (spur_cal) | at most -38 dBc | -42.3 dBc | -33.4 dBc, not met (open) | -43.4 dBc | spur | schematic, core extracted and merged |
 | fs/2 tone before calibration, worst of the samples (reported) | | -20.4 dBc | -26.8 dBc | -17.1 dBc | spur | schematic, core extracted and merged |
 | Enable to a calibrated and settled output, worst of the mismatch samples (wake_time) | at most 1000 ns | 575.5 ns | 665.6 ns | 535.5 ns | spur | schematic, core extracted and merged |
-| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 7.04 uA (3.24 uA of transistors, 3.8 uA logic estimate) | idle | schematic, core extracted and merged; logic estimated |
-| Power at 200 MS/s (power) | at most 15 mW | 6.23 mW | | | taps | schematic, core extracted and merged |
+| Supply current in power-down, CLK, PP and PTR running, with the logic's leakage bound (idle_current) | at most 10 uA | | | 5.53 uA (3.24 uA of transistors, 2.30 uA logic bound) | idle | schematic, core extracted and merged; logic from the routed block's power report, a bound |
+| Power at 200 MS/s (power) | at most 15 mW | 6.84 mW (0.61 mW of it logic) | | | taps | schematic, core extracted and merged; logic from the routed block's power report |
 | Differential loop phase margin (loop_margin) | at least 60 deg | 90.2 deg | 92.4 deg | 99.1 deg | loop | schematic, core extracted and merged |
 | Common-mode loop phase margin (cmfb_margin) | at least 45 deg | 92.8 deg | 88.1 deg | 108.0 deg | loop | schematic, core extracted and merged |
 | Bias start-up to 1 % of its current (bias_startup) | at most 300 ns | 79.9 ns | 94.9 ns | 69.9 ns | startup | schematic, core extracted and merged |
@@ -44,9 +44,17 @@ Every analog figure below was simulated in ngspice with the kit's models. The su
 | Routed logic DRC and antenna violations (flow_violations) | 0 | 0 | | | flow | routed logic |
 | Setup and hold slack of the logic, slow corner | at least 0 ns | 0.59 and 0.25 ns | | | flow | routed logic |
 | Setup and hold slack of the logic, fast corner | at least 0 ns | 0.93 and 0.08 ns | | | flow | routed logic |
-| Model against transistors (model_agreement) | at most 1 %FS | not built | | | | |
+| Model against transistors, tap vector of 15 -8 4 -2 (model_agreement) | at most 1 %FS | 0.35 %FS | 0.68 %FS | 0.31 %FS | model | model against schematic, core extracted and merged |
 | Integrated output noise, an estimate from .noise with sampled kT/C (stretch) | at most 1000 uVrms | 755 uVrms | 649 uVrms | 853 uVrms | noise | schematic, core extracted and merged |
-| SFDR at fs/8 on the model (stretch) | at least 40 dB | not built | | | | |
+| SFDR at fs/8 on the model, one fixed-seed draw calibrated (stretch) | at least 40 dB | 44.1 dB | 49.1 dB | 46.2 dB | model | model |
+
+## The model
+
+model/baytap_model.py is the error-and-noise model. A tap's weight is s a1 h_r sum_b m_b u_b, with s the code's sign, a1 the followers' gain, h_r the factor of tap position r, m_b the code's magnitude bits and u_b each bit's gain through its tap unit and the summer. u_b is n_b Cu/Cf times the summer's closed-loop gain, which carries its finite loop gain and incomplete settling. Each output adds the bus residue rho of the one before and its OTA's offset. The followers add a cubic term, every capacitor instance gets the kit's MIM mismatch, and the offset trim moves the output by G (VTRH - VTRL) sum_i C_i (2 t_i - 1)/Cf. The calibration search runs cycle by cycle as rtl/cal_sar.sv does, with the summer's output noise (.noise of the amplify phase, plus the kT/C of the read units and the reset node) and the comparator's noise on every strobe.
+
+The model bench (`model`, one command in signoff/baytap.toml) fits these parameters at each corner from its own block runs: the followers' staircase (a1, a3), the kit's tap unit, trim unit and Cf, the trim arrays' charge on the bias cell's levels, the summer's .noise, the comparator bench, and a path run with one bit on each tap (8 4 2 1, then 4 2 1 8) through the delay line and both summers, which gives u_b, h_r, rho and the offsets at mid-code. Its whole-circuit run is one impulse pair of the zero-forcing set 15 -8 4 -2, and model_agreement is the largest difference of the model's tap vector from that pair in % of the model's full-scale tap. No figure is typed in from a whole-circuit run. The OTA offset spread before calibration is the plan's 17 mV rms, since no mismatch run of the summer is built (model_offset_spread in signoff/pending). In the CI run the bits' gains put the model's full-scale tap at 0.4125, 0.4267 and 0.3778 V/V at tt, ss_cold and ff_hot, its largest tap error over every code at 0.05, 0.19 and 0.04 %FS (row model_tap_error), and its trim step at 3.80, 3.39 and 3.87 mV.
+
+`make yield` calibrated the fitted model of each corner (fits of that CI run) over 10,000 fixed-seed draws. The fs/2 spur after calibration met -38 dBc on 99.85 % of the draws at tt (median -50.1 dBc, worst -35.4), 99.98 % at ss_cold (median -51.2, worst -37.1) and 99.56 % at ff_hot (median -49.6, worst -35.5), and every final code lay inside the trim range. That is below 99.9 % at tt and ff_hot, because the summer's own output noise at each strobe, five times the comparator's, moves decisions near the threshold by a step. The plan's fallback, a finer trim segment, is not built, and signoff/pending lists it. The model does not show the transistors' -33.4 dBc at ss_cold, whose cause is a comparator threshold that differs between the OTAs (doc/design_review.rst, M3).
 
 The spur bench runs the whole circuit with its calibration logic from EN on each of the three fixed-seed mismatch samples at each corner, and gives both the calibrated tone and the wake time from that one run. Its input is a sine at fs/20, whose period holds two whole rotations of the slots and the OTAs. The wake time is the later of DONE and the last exit of any ADC-held output, per output and per phase of the input, from a band of 1 %FS around its final value, and the run fails unless the last two input periods agree within 1 mV (they agreed within 0.15 mV). On every sample the output had settled before DONE, so the wake time is DONE. The merged extraction holds fewer devices than Magic's per-finger netlist, so the fixed seed draws a new mismatch for every device, and these samples are not those of earlier runs. On them spur_cal misses at ss_cold on the first sample (-33.4 dBc, with -39.8 and -49.8 dBc on the other two), because the comparator's threshold lay at least 5 mV apart for the two OTAs. signoff/pending lists the row, and doc/design_failures.rst gives the figures.
 
@@ -102,6 +110,8 @@ Two commands set everything up and run on a fresh machine with the chip tools in
 
 `make sim` takes the corner's supply and temperature unless you give them, prints its progress and conditions, and lists each tap's code, measured weight, ideal weight from the common gain and error in %FS. `make cal` runs the wake-up with the calibration logic and prints the search decision by decision, the final trims, DONE and the ready time. `make crossings` runs the block benches at the crossings of the ranges, outside CI. `make cosim` builds the co-simulation library of the logic once. `make sim` and `make cal` simulate the schematics of every block, the summing core's included, without its extracted wiring.
 
+`make model CORNER=tt|ss|ff` runs the model bench at the sign-off corner tt, ss_cold or ff_hot (`signoff sim signoff/baytap.toml model`), which simulates the block runs, fits the model, compares it with one impulse pair of the whole circuit and prints the fitted parameters with the block run behind each. `make yield` calibrates the fitted model of each corner over 10,000 fixed-seed mismatch draws, prints the fs/2 spur's distribution and the share of draws at -38 dBc or better, and writes build/model/yield.json; it runs `make model` first at a corner without a fit. `make datasheet` writes doc/datasheet.md from the last `signoff run` of both configurations, the model's yield and doc/crossings.md, after `make plots` has drawn the plots in doc/ from the same runs, `make cal` and the model. `make logic-supply` routes the logic and writes its supply currents to spice/logic_supply.sp.
+
 `.ci/run` installs the Python packages of requirements.txt into a virtual environment under build/venv, which also sees the system's own packages, and then runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on the machine. `make check` ends with its verdict. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this circuit.
@@ -134,8 +144,9 @@ The link's ADC samples OUTA and OUTB on its own alternating switches. The benche
 | scripts/ | the tap-bench schedule and stimulus generator, weight extraction, spur, wake, start-up and trim measurements, the crossing runner |
 | flow/ | the stock OpenROAD flow of the logic |
 | layout/ | the Magic script that draws the summing core (ota, cmfb), the finger merge of its extraction with the configuration that asks for Magic's netlist, and the script that plots it |
+| model/ | the error-and-noise model, its fit from the block runs, the model bench, the parameter report and the calibration yield |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | doc/ | datasheet, design review, design failures, crossings, plots |
-| tests/ | pytest tests of the measurement scripts and the finger merge, their cases, and the planted faults |
+| tests/ | pytest tests of the measurement scripts, the model, the logic power reports, the datasheet and the finger merge, their cases, and the planted faults |
 
-tb/taps_full_stim.inc and tb/taps_stim.inc are generated by scripts/stimulus.py, and tests check them. doc/crossings.md is generated by scripts/crossings.py, doc/sumcore_layout.png by layout/plot.py and doc/tap_weights.png by scripts/plot_taps.py.
+tb/taps_full_stim.inc and tb/taps_stim.inc are generated by scripts/stimulus.py, and tests check them. spice/logic_supply.sp is generated by scripts/logic_power.py from the flow's power reports, and flow/run.sh fails while it disagrees with them. doc/datasheet.md is generated by scripts/datasheet.py and the plots in doc/ by scripts/plots.py. doc/crossings.md is generated by scripts/crossings.py, doc/sumcore_layout.png by layout/plot.py and doc/tap_weights.png by scripts/plot_taps.py.
