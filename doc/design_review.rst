@@ -24,7 +24,7 @@ Review of the plan
      - The spur budget counted one LSB where a whole final step plus decision noise applies, -36.7 dBc at ff_hot.
      - serious
      - Trim span set at 1.08 V, DNL at most 0.2 LSB over codes 24 to 40, comparator noise at most 0.15 mV rms, majority of three strobes for the last two decisions.
-     - trim (span, LSB and DNL at every corner), comparator (noise), spur (final codes and trim step); the model's yield over 10,000 calibrations is listed in signoff/pending.
+     - trim (span, LSB and DNL at every corner), comparator (noise), spur (final codes and trim step); `make yield`, the model's yield over 10,000 calibrations at each corner (99.85, 99.98 and 99.56 % at -38 dBc or better, row M1).
    * - 3
      - Impulse pairs an odd number of periods apart are read by different OTAs, and half the offset difference stays in the weight.
      - serious

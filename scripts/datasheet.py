@@ -286,9 +286,12 @@ def checkout():
     """Short commit of the checkout, and whether it has uncommitted changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git could not name the checkout: {error}") from None
+
+    # The datasheet and its plots are this script's and plots.py's own output
+    changes = [line for line in status.split("\n") if line.strip() and not line[3:].startswith("doc/")]
     return commit + " with uncommitted changes" * bool(changes)
 
 

@@ -335,7 +335,7 @@ def plot_spectrum(model=MODEL, folder=DOC):
     title = "Model output spectrum, input near fs/8, tt"
     axis.set_title(title, fontsize=10)
     drawing.tight_layout()
-    return save(drawing, "model_spectrum.png", title, "model", f"make model, {datasheet.show(path)} written {stamp(path)}", folder)
+    return save(drawing, "model_spectrum.png", title, "model", f"model bench, {datasheet.show(path)} written {stamp(path)}", folder)
 
 
 def check_layout(folder=DOC):

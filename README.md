@@ -22,7 +22,7 @@ The signal path is passive up to the summing node. A differential NMOS source fo
 
 ## Results
 
-Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates the project's own extraction of it: Magic's capacitance-only netlist with the parallel fingers of each device merged into one device (layout/merge.py). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model is not built. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit 87115f2, run with the stock ngspice, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending.
+Every analog figure below was simulated in ngspice with the kit's models. The summing core (ota and cmfb) is drawn, and every bench simulates the project's own extraction of it: Magic's capacitance-only netlist with the parallel fingers of each device merged into one device (layout/merge.py). The other blocks are schematics with estimated wire loads, so signoff labels the figures "schematic". The model's figures come from the Python model fitted at each corner by the model bench. Each figure comes from the `signoff run signoff/baytap.toml` of `.ci/run` in a clean clone of commit a21ec9f, run with the stock ngspice, and the run named beside it is a bench of signoff/baytap.toml, whose run folders are build/signoff/baytap/spec/BENCH/CORNER. A single run can be repeated with `signoff sim signoff/baytap.toml BENCH --corner CORNER`. That run ended SIGNOFF OPEN, and every row that failed is listed in signoff/pending.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The model bench (`model`, one command in signoff/baytap.toml) fits these paramet
 
 The spur bench runs the whole circuit with its calibration logic from EN on each of the three fixed-seed mismatch samples at each corner, and gives both the calibrated tone and the wake time from that one run. Its input is a sine at fs/20, whose period holds two whole rotations of the slots and the OTAs. The wake time is the later of DONE and the last exit of any ADC-held output, per output and per phase of the input, from a band of 1 %FS around its final value, and the run fails unless the last two input periods agree within 1 mV (they agreed within 0.15 mV). On every sample the output had settled before DONE, so the wake time is DONE. The merged extraction holds fewer devices than Magic's per-finger netlist, so the fixed seed draws a new mismatch for every device, and these samples are not those of earlier runs. On them spur_cal misses at ss_cold on the first sample (-33.4 dBc, with -39.8 and -49.8 dBc on the other two), because the comparator's threshold lay at least 5 mV apart for the two OTAs. signoff/pending lists the row, and doc/design_failures.rst gives the figures.
 
-The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes about 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic), and doc/datasheet.md the block figures.
+The project's own rows hold the plan's block targets and every failure count that a bench prints. Their figures at the three corners are in build/signoff/baytap/spec/table.md of a run, and those not met are in signoff/pending with their figures: the comparator's noise at ff_hot, and phasegen's fall window and TOP lead measured from the STROBE edge. Every reference is within 0.58 % of its final value at BIASOK's rise at every corner (row biasok_references, startup). The trim array spans +-108.4 mV at ss_cold, +-118.1 mV at tt and +-120.1 mV at ff_hot, with a largest step of 3.89 mV at ff_hot and DNL below 0.012 LSB over codes 24 to 40 (trim). The logic takes about 93 cycles from BIASOK to DONE (cosim_check). doc/crossings.md holds the block benches at the six crossings of the ranges (`make crossings`, schematic). doc/datasheet.md, which `make datasheet` writes from the same run, gives every figure with its limit, min, typ, max, source and run, the model's yield, the ports with their levels and the plots.
 
 ## The drawn summing core
 
@@ -79,27 +79,28 @@ settle on the merged extraction gives 0.163 % at tt, 0.548 % at ss_cold and 0.17
 
 ## CPU time
 
-Each ngspice run is one thread. The `.ci/run` behind the results table, in a clean clone of 87115f2 with an empty HOME and the stock ngspice (FARM_NGSPICE=0), took 169 CPU-minutes of user time (10,144 s) and 24 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. A second `.ci/run`, in a clean clone of be73b03, whose changes from 87115f2 are documentation only, gave the same values.csv and took 201 CPU-minutes and 29 minutes, with the whole-circuit benches 10 to 30 % slower. A third, in a clean clone of 94ad51a, which changes the first line of three test cases, also gave the same values.csv and took 206 CPU-minutes and 30 minutes, and a fourth, in a clean clone of 29df6ca, which adds a test, took 214 CPU-minutes and 30 minutes with the same values.csv. The machine's load moves the total by about a quarter, and the aim is met in one run of four. signoff/pending keeps ci_budget open with these figures. In the first run, the ngspice runs took 166.4 CPU-minutes, and the flow, Magic, netgen, KLayout, xschem, Verilator and pytest took the rest. The CPU time of each ngspice run was read from /proc every 2 s while that `.ci/run` ran, so each figure may be up to 2 s short. The whole-circuit runs take 6.4 to 9.8 CPU-minutes per simulated microsecond, 9.1 over spur, taps and taps_full together.
+Each ngspice run is one thread. The `.ci/run` behind the results table ran in a clean clone of a21ec9f with ../shared beside it, an empty HOME and FARM_NGSPICE=0. It took 377.7 CPU-minutes of user time, 372.6 of them in ngspice, and 55.1 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes, so ci_budget stays in signoff/pending. The `.ci/run` before it, in a clean clone of a0e8d3e, gave the same values.csv and took 454.5 CPU-minutes and 90.8 minutes. Its model bench ran its block runs one after the other, and signoff runs a planted fault's corners one after the other, so the fault on the tap units ran alone for about 30 minutes at the end. The machine of these runs is slower than that of the last landing's CI, which took 169 to 214 CPU-minutes for the circuit without the model: the nine spur runs took 136.7 CPU-minutes here against 70.7 there, so the same benches run about 1.9 times longer on this machine. The CPU time of each ngspice run was read from /proc every 2 s while CI ran, so each figure may be up to 2 s short.
 
-| Configuration | Bench | Runs in CI | CPU-minutes a run | Sum | Simulated a run | CPU-minutes per simulated us |
-|---|---|---|---|---|---|---|
-| baytap | spur | 9 | 6.8 to 9.1 | 70.7 | 752 to 892 ns | 9.8 |
-| baytap | taps_full | 2 | 9.4 | 18.8 | 1177.5 ns | 8.0 |
-| baytap | taps | 3 | 6.2 to 6.3 | 18.7 | 762.5 ns | 8.2 |
-| baytap | startup | 3 | 6.1 to 6.3 | 18.6 | 970 ns in three cases | 6.4 |
-| baytap | trim | 3 | 3.2 to 3.3 | 9.7 | | |
-| sumcore | settle | 3 | 2.1 to 2.2 | 6.3 | | |
-| baytap | settle | 3 | 1.9 to 2.0 | 5.8 | | |
-| baytap | cosim_check | 3 | 1.4 to 2.0 | 5.4 | | |
-| baytap | comparator | 3 | 1.2 to 1.5 | 4.1 | | |
-| baytap | idle | 1 | 3.9 | 3.9 | | |
-| baytap | phasegen | 3 | 0.6 to 0.8 | 2.3 | | |
-| baytap | loop | 3 | 0.4 to 0.5 | 1.3 | | |
-| baytap | inbuf | 3 | 0.1 to 0.2 | 0.4 | | |
-| baytap | noise | 3 | 0.1 | 0.3 | | |
-| both | flow, logic, DRC, LVS, extraction, netlisting, pytest and other tools | | | 2.7 | | |
+| Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
+|---|---|---|---|---|
+| baytap | spur | 9 | 13.7 to 18.4 | 136.7 |
+| baytap | model (its seven block runs at each corner) | 18 | 0.2 to 4.9 | 40.8 |
+| baytap | model, again in the planted fault tap_unit_multiple | 18 | 0.2 to 4.0 | 32.9 |
+| baytap | startup | 3 | 10.9 to 11.0 | 32.8 |
+| baytap | taps_full | 2 | 16.0 | 32.0 |
+| baytap | taps | 3 | 9.7 to 9.9 | 29.4 |
+| baytap | trim | 3 | 4.7 to 5.2 | 14.8 |
+| baytap | cosim_check | 3 | 3.1 to 4.1 | 11.2 |
+| baytap | settle | 3 | 3.4 to 3.5 | 10.3 |
+| baytap | idle | 1 | 8.3 | 8.3 |
+| sumcore | settle | 3 | 2.7 to 2.9 | 8.3 |
+| baytap | comparator | 3 | 2.1 to 2.3 | 6.6 |
+| baytap | phasegen | 3 | 1.0 to 1.2 | 3.4 |
+| baytap | loop | 3 | 0.9 to 1.0 | 2.8 |
+| baytap | inbuf, noise, and inbuf in the planted fault follower_finger_width | 9 | 0.2 to 0.3 | 2.2 |
+| both | flow, logic, DRC, LVS, extraction, netlisting, pytest and other tools | | | 5.1 |
 
-The last landing's CI was recorded at 507 to 556 CPU-minutes on the machine of its session. On the machine of the run above, with the stock ngspice and five runs side by side, that landing (commit e710a97, Magic's per-finger netlist and a separate wake bench) took 9.2 CPU-minutes for taps at tt, against 17.6 to 18.1 recorded then and 6.3 here with the merged extraction. Its spur samples at tt took 10.5 to 11.0 CPU-minutes each and its wake run 11.5. Scaled by the taps run, which is rough because five runs shared the machine there against eight in CI, that landing's whole CI would take about 270 CPU-minutes on this machine, so the machine accounts for most of the drop, and the merged extraction and the dropped wake bench for about 100 CPU-minutes, while each spur record grew by about 110 ns for the two input periods that the wake time compares. On a machine as slow as the last landing's, this CI would take about 330 to 390 CPU-minutes.
+The model bench and its planted fault add about 74 CPU-minutes, since the fault runs the whole bench again at every corner. The shell's ngspice on this machine takes the same CPU time with and without FARM_NGSPICE=0 (15.2 s on the summer's noise deck both ways), so the stock build was measured either way.
 
 ## Using it
 
