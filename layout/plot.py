@@ -53,7 +53,10 @@ def caption(path, title, description):
 
 def checkout():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    # The plot itself is written before its caption
+    changes = [line for line in status.split("\n") if line.strip() and not line[3:].startswith("doc/")]
     return commit + " with uncommitted changes" * bool(changes)
 
 
