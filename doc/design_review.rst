@@ -251,7 +251,7 @@ A review of the circuit with its corners closed and its summing core drawn found
    * - R19
      - The README does not give make sim's code range and format, `make sim C0=16` ends in a traceback, no requirements are named, the tap plot has no legend or corner, and the layout plot has no scale.
      - minor
-     - The README says that .ci/run installs requirements.txt into a virtual environment under build/. The rest is not built yet.
+     - The README says that .ci/run installs requirements.txt into a virtual environment under build/, and the plots in doc/ carry a legend, their corners and, for the layout, a scale bar. The rest is not built yet.
      - Pending, key user_repairs.
    * - R20
      - spur's output is 383 to 398 mVpp against the specification's 400 mVpp.
