@@ -8,7 +8,6 @@ PERIOD_S = 5e-9
 TAPS = 4
 SLOTS = 5
 BITS = (8, 4, 2, 1)                 # tap unit sizes of magnitude bits m3..m0, in Cu
-FEEDBACK_UNITS = 30                 # Cf in Cu
 TRIM_BITS = 6
 MID_CODE = 32
 WAIT_CYCLES = 24
@@ -103,7 +102,7 @@ def full_scale(params):
     return float(np.mean(tap_vector(params, (15,) * TAPS)))
 
 
-def tap_errors(params, draw=None):
+def tap_errors(params):
     """Largest error in %FS over every code of every tap, each tap normalized to the full-scale taps."""
     scale = full_scale(params)
     worst = 0.0
@@ -204,7 +203,6 @@ def calibrate(params, sample, rng=None, noise=True, first_pp=1):
     Each cycle is one LCLK period. The strobe on rising edge n decides on the output of the
     OTA that amplified in period n - 1; PP is high in the periods of OTA A."""
     sigma = np.hypot(output_noise_v(params), params.comparator_noise_v) if noise else 0.0
-    states = ("WAIT", "COLLECT", "APPLY", "DRAIN", "READY")
     state, count, bit_index, strobes, votes, stale, decision = "WAIT", 0, 5, 0, 0, False, False
     trims = [MID_CODE, MID_CODE]
     sel = 0
@@ -251,22 +249,22 @@ def calibrate(params, sample, rng=None, noise=True, first_pp=1):
                     count, state = 0, "READY"
             elif state == "READY":
                 return trims[0], trims[1], cycle
-            assert state in states
         trim_in_period[cycle] = tuple(trims)
 
         # Strobe at this rising edge on the output of the OTA that amplified in the period before
         previous = cycle - 1
         amplified = 0 if (first_pp + previous) % 2 == 1 else 1
-        level = 0.0
+        comp = 0
         if previous >= 0 and amplified == sel:
             code = trim_in_period[previous][sel]
             level = (sample.offset_v[sel] + trim_output(params, code, sel, sample)
                      - sample.comparator_offset_v)
             if noise:
                 level += rng.normal(0, sigma)
+            comp = int(level > 0)
 
         # Negedge: COMP and PP
-        comp_held = int(level > 0) if (previous >= 0 and amplified == sel) else 0
+        comp_held = comp
         phase_held = pp
     raise ModelError("the search did not reach READY in 400 cycles")
 
@@ -287,6 +285,9 @@ def run_record(params, codes, samples, sample=None):
     """Output sequence for an input sequence: OTA A in even periods, every slot and OTA with its draw."""
     sample = nominal_draw(params) if sample is None else sample
     held = follower(params, np.asarray(samples, dtype=float)) / params.follower_gain
+    # Weight of each tap in each slot, with that slot's capacitor draw
+    table = [[tap_weight(params, tap, codes[tap], sample.bit_error[slot, tap]) for tap in range(TAPS)]
+             for slot in range(SLOTS)]
     output = np.zeros(len(held))
     previous = 0.0
     for n in range(len(held)):
@@ -297,8 +298,7 @@ def run_record(params, codes, samples, sample=None):
             m = n - 1 - tap
             if m < 0:
                 continue
-            slot = m % SLOTS
-            total += tap_weight(params, tap, codes[tap], sample.bit_error[slot, tap]) * held[m]
+            total += table[m % SLOTS][tap] * held[m]
         output[n] = gain * total + params.residue * previous + sample.offset_v[ota]
         previous = output[n]
     return output

@@ -100,7 +100,6 @@ def simulate(name, deck, env, folder):
     text = f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n"
     run = folder / f"{name}.sp"
     run.write_text(text)
-    start = time.process_time()
     begin = time.monotonic()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import stimulus  # noqa: E402
 import weights  # noqa: E402
-from baytap_model import Parameters, BITS, TAPS  # noqa: E402
+from baytap_model import Parameters, TAPS  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FOLLOWER_LEVELS_NS = [247.5 + 8 * step for step in range(9)]
@@ -73,8 +73,8 @@ def buffer_height(table, period):
     return float(np.interp(time, table[:, 0], table[:, 5]))
 
 
-def path_fit(table, sets, follower_gain):
-    """Bit gains, tap factors, residue and offsets from the one-slot path run.
+def path_fit(table, sets):
+    """Bit gains, tap factors, residue and offsets from the path run through the delay line and summers.
 
     Each response y[p+1+r] of a pair is w_r + rho y[p+r]; rho comes from the period after the
     last tap, where no tap is read."""
@@ -131,7 +131,7 @@ def fit(corner, temp_c, vdd, figures, tables, path_sets):
     for run, names in NEEDED.items():
         for name in names:
             figure(figures, run, name)
-    bit_gain, tap_factor, residue, offsets, buffer_gain = path_fit(tables["path"], path_sets, a1)
+    bit_gain, tap_factor, residue, offsets, buffer_gain = path_fit(tables["path"], path_sets)
     tap_unit = figure(figures, "units", "tap_unit_ff") * 1e-15
     trim_unit = figure(figures, "units", "trim_unit_ff") * 1e-15
     feedback = figure(figures, "units", "feedback_ff") * 1e-15

@@ -187,7 +187,7 @@ def test_path_fit_recovers_known_bits_residue_and_offsets():
     bits = [0.26, 0.131, 0.066, 0.0327]
     factors = [1.01, 1.0, 0.99, 1.0]
     table, sets = synthetic_path(bits, factors, 0.004, (0.002, -0.003))
-    found_bits, found_factors, residue, offsets, gain = fit.path_fit(table, list(sets), 0.85)
+    found_bits, found_factors, residue, offsets, gain = fit.path_fit(table, list(sets))
     scale = np.prod(factors) ** 0.25
     assert np.array(found_bits) == pytest.approx(np.array(bits) * scale, rel=2e-3)
     assert np.array(found_factors) == pytest.approx(np.array(factors) / scale, rel=2e-3)
@@ -201,16 +201,16 @@ def test_path_fit_fails_on_a_dead_or_short_record():
     dead = table.copy()
     dead[:, 5] = 0
     with pytest.raises(fit.FitError):
-        fit.path_fit(dead, list(sets), 0.85)
+        fit.path_fit(dead, list(sets))
     import weights
     with pytest.raises(weights.MeasurementError):
-        fit.path_fit(table[table[:, 0] < 300e-9], list(sets), 0.85)
+        fit.path_fit(table[table[:, 0] < 300e-9], list(sets))
 
 
 def test_path_sets_that_leave_taps_and_bits_tied_fail():
     table, sets = synthetic_path([0.26, 0.131, 0.066, 0.0327], [1] * 4, 0.0, (0, 0), sets=((8, 4, 2, 1), (1, 2, 4, 8)))
     with pytest.raises(fit.FitError):
-        fit.path_fit(table, list(sets), 0.85)
+        fit.path_fit(table, list(sets))
 
 
 def test_yield_summary_counts_the_share_at_the_limit():
