@@ -79,7 +79,7 @@ settle on the merged extraction gives 0.163 % at tt, 0.548 % at ss_cold and 0.17
 
 ## CPU time
 
-Each ngspice run is one thread. The `.ci/run` behind the results table ran in a clean clone of a21ec9f with ../shared beside it, an empty HOME and FARM_NGSPICE=0. It took 377.7 CPU-minutes of user time, 372.6 of them in ngspice, and 55.1 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes, so ci_budget stays in signoff/pending. The `.ci/run` before it, in a clean clone of a0e8d3e, gave the same values.csv and took 454.5 CPU-minutes and 90.8 minutes. Its model bench ran its block runs one after the other, and signoff runs a planted fault's corners one after the other, so the fault on the tap units ran alone for about 30 minutes at the end. The machine of these runs is slower than that of the last landing's CI, which took 169 to 214 CPU-minutes for the circuit without the model: the nine spur runs took 136.7 CPU-minutes here against 70.7 there, so the same benches run about 1.9 times longer on this machine. The CPU time of each ngspice run was read from /proc every 2 s while CI ran, so each figure may be up to 2 s short.
+Each ngspice run is one thread. The `.ci/run` behind the results table ran in a clean clone of a21ec9f with ../shared beside it, an empty HOME and FARM_NGSPICE=0. It took 377.7 CPU-minutes of user time, 372.6 of them in ngspice, and 55.1 minutes on 8 cores, against the aim of 200 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes, so ci_budget stays in signoff/pending. A last `.ci/run`, in a clean clone of 975629c, which changes the model's code without changing any figure, gave the same values.csv and exited 0 in 392.0 CPU-minutes (386.1 in ngspice) and 59.0 minutes. The `.ci/run` before the one of a21ec9f, in a clean clone of a0e8d3e, gave the same values.csv and took 454.5 CPU-minutes and 90.8 minutes. Its model bench ran its block runs one after the other, and signoff runs a planted fault's corners one after the other, so the fault on the tap units ran alone for about 30 minutes at the end. The machine of these runs is slower than that of the last landing's CI, which took 169 to 214 CPU-minutes for the circuit without the model: the nine spur runs took 136.7 CPU-minutes here against 70.7 there, so the same benches run about 1.9 times longer on this machine. The CPU time of each ngspice run was read from /proc every 2 s while CI ran, so each figure may be up to 2 s short.
 
 | Configuration | Bench | Runs in CI | CPU-minutes a run | Sum |
 |---|---|---|---|---|
