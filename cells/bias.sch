@@ -44,18 +44,18 @@ C {lab_pin.sym} -20 300 0 0 {name=l24 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {unit NMOS diode, NBIAS for the mirrors} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MN6 l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MN6 l=0.5u w=1.3u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l27 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 680 300 0 0 {name=l28 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} 720 330 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 300 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {1.3x copy feeding the PBIAS diode, OTA tail 1.3x for settling at ss_cold} 740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MP6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three 1.3x copies feeding the PBIAS diode, OTA tail 1.3x for settling at ss_cold} 740 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MP6 l=0.5u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l31 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1380 300 0 0 {name=l32 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1420 270 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 300 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {unit PMOS diode, PBIAS for the mirrors} 1440 340 0 0 0.2 0.2 {}
+T {PBIAS diode, three units so both OTA tails' gates settle within 45 ns at ss_cold, m keeps the mirror ratio} 1440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPEN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l35 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2080 300 0 0 {name=l36 sig_type=std_logic lab=EN}
@@ -140,34 +140,80 @@ C {lab_pin.sym} 2780 900 0 0 {name=l88 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2820 930 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 900 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {holds ready low in power-down} 2840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 900 0 0 {name=CK model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3500 870 0 1 {name=l91 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 3500 930 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {1.9 pF, holds BIASOK back until the current has settled} 3540 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l93 sig_type=std_logic lab=readyb}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 20 1170 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1200 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {small inverter, slow input ramp} 40 1240 0 0 0.2 0.2 {}
+T {small inverter on the current comparison, ready reaches only 0.74 V at ss_cold} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MNR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=l97 sig_type=std_logic lab=readyb}
 C {lab_pin.sym} 680 1200 0 0 {name=l98 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 720 1230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {small inverter, slow input ramp} 740 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small inverter on the current comparison, ready reaches only 0.74 V at ss_cold} 740 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPR2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1230 0 1 {name=l101 sig_type=std_logic lab=BIASOK}
 C {lab_pin.sym} 1380 1200 0 0 {name=l102 sig_type=std_logic lab=readyb}
-C {lab_pin.sym} 1420 1170 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1170 0 1 {name=l103 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 1420 1200 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {output inverter} 1440 1240 0 0 0.2 0.2 {}
+T {output NOR, core running, 2x for the series pair} 1440 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l105 sig_type=std_logic lab=BIASOK}
 C {lab_pin.sym} 2080 1200 0 0 {name=l106 sig_type=std_logic lab=readyb}
 C {lab_pin.sym} 2120 1230 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1200 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {output inverter} 2140 1240 0 0 0.2 0.2 {}
+T {output NOR, core running} 2140 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l6001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2100 0 0 {name=l6002 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 2130 0 1 {name=l6003 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 20 2100 0 1 {name=l6004 sig_type=std_logic lab=VDD}
+T {charge driver, high with EN} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2070 0 1 {name=l6005 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 680 2100 0 0 {name=l6006 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 720 2130 0 1 {name=l6007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 2100 0 1 {name=l6008 sig_type=std_logic lab=VSS}
+T {charge driver} 740 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 2100 0 0 {name=RD w=0.5u l=198u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2070 0 1 {name=l6009 sig_type=std_logic lab=charge}
+C {lab_pin.sym} 1400 2130 0 1 {name=l6010 sig_type=std_logic lab=delay}
+T {103 kOhm rppd, RD CD sets BIASOK 97 ns after EN at ss_cold and 64 ns at ff_hot, tracking the references} 1440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2100 0 0 {name=CD model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2070 0 1 {name=l6011 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 2100 2130 0 1 {name=l6012 sig_type=std_logic lab=VSS}
+T {1 pF, small enough for MND3 to empty inside an EN-low pulse} 2140 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2100 0 0 {name=MND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2070 0 1 {name=l6013 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 2780 2100 0 0 {name=l6014 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2820 2130 0 1 {name=l6015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 2100 0 1 {name=l6016 sig_type=std_logic lab=VSS}
+T {restarts the delay, empties CD to 5 % of VDD within 4 ns of EN falling at ss_cold} 2840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 2100 0 0 {name=MPR3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 2070 0 1 {name=l6017 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 2100 0 0 {name=l6018 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 3520 2130 0 1 {name=l6019 sig_type=std_logic lab=delayb}
+C {lab_pin.sym} 3520 2100 0 1 {name=l6020 sig_type=std_logic lab=VDD}
+T {delay inverter, trips near VDD/2} 3540 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l6021 sig_type=std_logic lab=delayb}
+C {lab_pin.sym} -20 2400 0 0 {name=l6022 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 20 2430 0 1 {name=l6023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2400 0 1 {name=l6024 sig_type=std_logic lab=VSS}
+T {delay inverter, trips near VDD/2} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2400 0 0 {name=MPR4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2370 0 1 {name=l6025 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 2400 0 0 {name=l6026 sig_type=std_logic lab=delayb}
+C {lab_pin.sym} 720 2430 0 1 {name=l6027 sig_type=std_logic lab=stack}
+C {lab_pin.sym} 720 2400 0 1 {name=l6028 sig_type=std_logic lab=VDD}
+T {output NOR, delay done, 2x for the series pair} 740 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MNR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2370 0 1 {name=l6029 sig_type=std_logic lab=BIASOK}
+C {lab_pin.sym} 1380 2400 0 0 {name=l6030 sig_type=std_logic lab=delayb}
+C {lab_pin.sym} 1420 2430 0 1 {name=l6031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 2400 0 1 {name=l6032 sig_type=std_logic lab=VSS}
+T {output NOR, delay done} 1440 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 3600 0 0 {name=CCMI model=cap_cmim w=30e-6 l=30e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 3500 3570 0 1 {name=l209 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 3500 3630 0 1 {name=l210 sig_type=std_logic lab=VSS}
@@ -176,10 +222,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CTRL model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 0 3870 0 1 {name=l211 sig_type=std_logic lab=VTRL}
 C {lab_pin.sym} 0 3930 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {5.4 pF against switched loads} 40 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 3900 0 0 {name=CCMS model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 3900 0 0 {name=CCMS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 3870 0 1 {name=l213 sig_type=std_logic lab=VCMS}
 C {lab_pin.sym} 700 3930 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {2.7 pF against switched loads} 740 3940 0 0 0.2 0.2 {}
+T {1.35 pF, halved so VCMS settles sooner, the input plates on VCMS add their own} 740 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 3900 0 0 {name=CTRH model=cap_cmim w=30e-6 l=30e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 3870 0 1 {name=l215 sig_type=std_logic lab=VTRH}
 C {lab_pin.sym} 1400 3930 0 1 {name=l216 sig_type=std_logic lab=VSS}

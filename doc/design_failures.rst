@@ -109,6 +109,26 @@ Path sets that tie taps and bits
 --------------------------------
 The first pair of path sets, 8 4 2 1 and 1 2 4 8, put each bit on two taps that share no other bit, so the fit's equations split into two groups, and the share of gain between tap factors and bit gains of one group against the other was left open. The fit took the least-squares solution of smallest norm, and a known answer in tests/test_model.py came back 0.46 % off. The sets are now 8 4 2 1 and 4 2 1 8, which link every tap to every bit through one chain, and the fit fails when its equations lose rank.
 
+Comparator judging the collapsing output
+----------------------------------------
+The comparator was wired through its mux straight to the searched OTA's output, and decided for up to 1.7 ns at ss_cold while AMP fell 23 to 30 ps after STROBE and the output moved into reset. So it judged a different voltage from the one that the ADC holds, and its threshold appeared at least 5 mV apart for the two OTAs on the first mismatch sample at ss_cold (spur_cal -33.4 dBc). The mux switches now sample the output onto 152 fF MIM caps a side and open on STROBE's rise. Six versions were simulated at ss_cold before the present one: NOR-gated NMOS switches alone (1.88 ns decision, 57 % of the held difference lost to the pair's drain-gate coupling while it integrates), then neutralization and common-mode compensation caps (17 % lost), a tail discharge (1.98 ns, dropped), a late strobe with larger reset discharges, an equalizer between the pair's reset and tracking (1.66 ns), and a ratioed enable gate (hold 93 ps after STROBE). The held pair's kT/C now enters the noise estimate, which puts comparator_noise further from its 150 uV (219, 174 and 261 uV at tt, ss_cold and ff_hot). With the new CMFB, the bias cell and the two-cycle search, spur_cal reads -48.9, -42.7 and -40.8 dBc at worst at the three corners (signoff sim of spur before the CI run).
+
+Common-mode step when the comparator joins an OTA
+-------------------------------------------------
+With Cr/Cs = 1 the CMFB left OTA A within 1 mV of its settled common mode at its first decision, but joining the comparator stepped an OTA's output common mode by 15 to 25 mV, first OTA A's as CAL rose and then OTA B's as SEL moved, and OTA B's first decision came one exchange later. Its common mode then moved by up to 2.6 mV between its first and last decision with the direct comparator and by up to 1.02 mV with the sampled one, against the 1 mV that the wait is meant to leave. The logic now skips two results after SEL moves instead of one, and waits 12 cycles instead of 10 before OTA A's search, which adds 4 cycles to the wake.
+
+Trim latches open on a changing window
+--------------------------------------
+In the first draft of the two-cycle search, the trim latches passed the trial code whenever the PP flop of the falling edge marked the searched OTA's result. That flop changes on the same edge that opens the latches, so for its clock-to-output delay the latches passed a trial code computed from the previous PP, and a trim line pulsed in the middle of the searched OTA's amplify period at every other falling edge. The logic bench counted 230 trim changes outside the low phase of their OTA's reset period. The window is now a flop of the rising edge that takes the inverse of the last PP capture, so the latches' inputs change only in the decision's own low phase, and there only while COMP's flop settles.
+
+Latch reset folded into the clock
+---------------------------------
+With a reset to mid-code on the trim latches, synthesis has no latch with a set input in the kit's library, so it built each latch from a plain one with its enable gated by the synchronizer (a NAND of sync_second and LCLK) and a mid-code mux on D. The flow then inserted four delay cells on sync_second for the gating check, the fast corner still missed its hold check by 1.11 ns, and the slow corner its setup by 0.76 ns. The latches now have no reset: in reset the search registers hold mid-code, and the phase generator holds LCLK low while EN is low, so the open latches pass mid-code at once. The logic bench's clock is gated with EN as the phase generator gates it.
+
+Latch paths read as zero slack
+------------------------------
+OpenSTA gives a latch's D pin zero slack whenever its path borrows time inside the open phase, so the flow's worst setup slack read 0.000 ns at the fast corner while every path had margin. flow/sta.tcl now skips latch D pins that borrow inside their window (a negative slack there still counts) and takes the paths from the latches' outputs, which carry the borrowed time. The first route also required the trims 1 ns before the rising edge, like SEL, CAL and DONE, which missed by 0.54 ns at the slow corner. The trim arrays take their code when AMP rises, 0.39 ns after CLK at ff_hot, so the trims are now required at LCLK's rising edge, and the routed block has 0.29 ns of setup slack at the slow corner and 0.53 ns at the fast one.
+
 Calibration yield below 99.9 % (open)
 --------------------------------------
 `make yield` calibrates the fitted model over 10,000 fixed-seed draws at each corner, with the summer's output noise and the comparator's noise on every strobe and the majority of three for the last two decisions. The fs/2 spur after calibration meets -38 dBc on 99.85 % of draws at tt (median -50.1 dBc, worst -35.4), 99.98 % at ss_cold (worst -37.1) and 99.56 % at ff_hot (worst -35.5). Every draw ended inside the trim range. The misses come from decisions near the threshold, where the summer's own output noise of 0.64 to 0.87 mVrms, five times the comparator's, moves a decision by a step. The yield is below the plan's 99.9 % at tt and ff_hot, so the plan's fallback applies: a finer trim segment for the last decisions. It is not built, and signoff/pending lists it as trim_fine_segment.

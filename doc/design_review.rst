@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, a review of the circuit with its corners closed and its summing core drawn added ten more, and the error-and-noise model found three faults of the plan. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, a review of the circuit with its corners closed and its summing core drawn added ten more, the error-and-noise model found three faults of the plan, and a review of the faster calibration sequence found five. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
 
 Review of the plan
 ------------------
@@ -86,7 +86,7 @@ Faults of the plan found in the first circuit, and the review of their fix
    * - 10
      - The CMFB refreshed in reset through a mid-rail transmission gate into the whole PMOS source gate: 37 kOhm against about 1 pF at ss_cold and a sense divider of 0.12, so the output common mode takes a microsecond and tap_error reads 138 %FS.
      - serious
-     - Two-phase switched-capacitor CMFB (cells/cmfb.sch): 20 Cu sense and 10 Cu refresh capacitors a side, refresh in amplify from VOCM and the replica level CMR, sharing in reset. CMC steers a third of the output current (32 of 96 um), so the divider is 0.44.
+     - Two-phase switched-capacitor CMFB (cells/cmfb.sch): 22 Cu sense and 22 Cu refresh capacitors a side (20 and 10 Cu before item 23), refresh in amplify from VOCM and the replica level CMR, sharing in reset. CMC steers a third of the output current (32 of 96 um), so the divider is 0.397 to 0.440 over the corners, measured on the extraction as the change of CMC over a common-mode step of the outputs.
      - settle prints the output common mode's error from VOCM 200 ns after EN at every corner; taps at every corner.
    * - 11
      - VOCM, VCMI and the trim pair share one 10.9 kOhm ladder, so the summers' switching drags VOCM to 0.06 V and VCMI to 0.04 V at ss_cold.
@@ -116,8 +116,8 @@ Faults of the plan found in the first circuit, and the review of their fix
    * - 16
      - A 1/2 um CMFB switch has 115 kOhm at 0.55 V on ss_cold, 4.6 ns with 40 fF.
      - moderate
-     - 5/10 um gates: 14 kOhm at the worst level between 0.35 and 0.60 V on ss_cold, 0.72 ns with the 51 fF refresh capacitor. Cr/Cs is 1/2.
-     - settle and startup at ss_cold. The 14 kOhm worst case comes from a DC sweep of the gate from 0.30 to 0.625 V at ss_cold in a scratch deck, which is not a bench.
+     - 10/20 um gates: 7.1 kOhm at the worst level between 0.35 and 0.60 V on ss_cold (0.555 V), 0.80 ns with the 113 fF refresh capacitor and 0.88 ns at wcs. Cr/Cs is 1 since item 23 (5/10 um gates and Cr/Cs = 1/2 before, 14 kOhm and 0.72 ns).
+     - settle and startup at ss_cold. The worst cases come from DC sweeps of the gate from 0.30 to 0.625 V at ss_cold in scratch decks, which are not benches.
    * - 17
      - The power-down budget was already exceeded before the new reference strings.
      - moderate
@@ -258,6 +258,46 @@ A review of the circuit with its corners closed and its summing core drawn found
      - minor
      - Not built yet: the input amplitude set per corner for 400 mVpp at the output.
      - Pending, key spur_swing.
+
+Review of the faster calibration sequence
+-----------------------------------------
+
+The plan's calibration was shortened so that the wake takes at most 450 ns at every corner, which also shortens the longest runs of CI. A review of its first draft found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The wake budget did not add up: 150 ns to BIASOK and 2 + 8 + 40 + 6 cycles is 430 ns, not 400, before the PP alignment, the changeover from OTA A to OTA B and the first ADC sample after DONE, and a spur run must also hold two input periods after DONE (160 ns at fs/16).
+     - serious
+     - @ITEM19FIX@
+     - @ITEM19COVER@
+   * - 20
+     - The shared bus leaves OTA A about 0.35 ns after the strobe while the latch resolves at 1.7 ns at ss_cold, so the bus switch's charge reaches the comparator but not the ADC, and each OTA is nulled to its own injection.
+     - serious
+     - @ITEM20FIX@
+     - @ITEM20COVER@
+   * - 21
+     - With COMP valid 1.7 ns after the strobe and the only LCLK edge inside the OTA's reset at 2.5 ns, COMP must pass a flop, the majority vote and the next-code logic in about 0.7 ns. A late COMP takes the previous strobe's result, and the zero-delay co-simulation cannot show it.
+     - serious
+     - COMP goes into a bare flop on the falling edge, and the trial code passes latches that are open while LCLK is low (rtl/cal_sar.sv), so it reaches the trim array inside the searched OTA's reset period and a decision takes 2 cycles. The latches' inputs depend only on registers of the rising edge and on the COMP flop, so a trim moves only in its own OTA's reset. flow/constraint.sdc gives COMP the comparator's slowest decision plus 0.2 ns as input delay, and requires the trims at the pins by LCLK's rising edge, since AMP rises 0.39 ns after CLK at ff_hot. The flow's STA carries the latches' borrowed time into their output paths.
+     - @ITEM21COVER@
+   * - 22
+     - Interleaving the two searches saves nothing: the mux may join an OTA only in that OTA's reset, so strict alternation takes 3 cycles a decision, about 60 cycles for both searches against 41 in turn.
+     - moderate
+     - The searches run in turn, and one result is skipped as SEL moves to OTA B. A search takes 20 cycles (four decisions of 2 cycles and two majority decisions of 6).
+     - cosim_check's rows cosim_search_a (CAL to SEL, 28.5 or 29.5 cycles), cosim_search_b (SEL to CAL's fall, 21.5 cycles) and cosim_wake_cycles (at most 60 cycles from BIASOK to DONE); the logic bench; the model's search against rtl/cal_sar.sv cycle by cycle in tests/test_model.py.
+   * - 23
+     - With Cr/Cs = 1/4 each exchange leaves 0.8 of the common-mode error, so 10 cycles leave a 100 mV error at 33 mV at the first decision, and a 1.2 % conversion to differential moves the MSB by 0.4 mV.
+     - moderate
+     - @ITEM23FIX@
+     - @ITEM23COVER@
 
 Faults that the model finds in the plan
 ---------------------------------------

@@ -92,9 +92,19 @@ if { $activity eq "operation" } {
   set_power_activity -input_ports comp -density 0 -duty 0.5
 
   # Hold every register in reset
-  # EN low clears the synchronizer, which clears every other register.
+  # EN low clears the synchronizer, which clears every other flop. The trim latches stand open
+  # with LCLK low and pass the mid-code (32), so only bit 5 of each code is high.
   foreach pin $registers {
     set cell [get_property [get_cells -of_objects $pin] ref_name]
+    set name [get_full_name $pin]
+    if { [llength [get_lib_pins -quiet */$cell/GATE]] + [llength [get_lib_pins -quiet */$cell/GATE_N]] > 0 } {
+      if { ![regexp {^trim[ab]\[([0-5])\]} $name -> bit] || [get_property $pin lib_pin_name] ne "Q" } {
+        puts stderr "latch $name ($cell) is not a trim latch with a Q output"
+        exit 1
+      }
+      set_power_activity -pins $pin -density 0 -duty [expr { $bit == 5 ? 1 : 0 }]
+      continue
+    }
     if { [llength [get_lib_pins -quiet */$cell/RESET_B]] != 1
          || [llength [get_lib_pins -quiet */$cell/SET_B]] != 0 } {
       puts stderr "register [get_full_name $pin] ($cell) does not clear to 0 on RESET_B alone"

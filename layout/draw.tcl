@@ -576,20 +576,20 @@ proc draw_ota {} {
 proc draw_cmfb {} {
     start cmfb
 
-    # transmission gate columns, NMOS below PMOS, the N side mirroring the P side, and the
-    # phase inverters at the ends: NMOS spec, PMOS spec and the gap after the column
+    # transmission gate columns, NMOS below PMOS, and the phase inverters at the ends:
+    # NMOS spec, PMOS spec and the gap after the column
     set columns {
-        {{xmian 0.5 1 AMP {VSS ampb} {topc 0 reach 1.5}} {xmiap 1 1 AMP {VDD ampb} {topc 0 reach 1.5}} 0.8}
-        {{xmnr1 5 1 RST {refp CMC} {botc 0}} {xmpr1 5 2 rstb {refp CMC} {botc 0}} 0.4}
-        {{xmna1 5 1 AMP {refp CMR} {topc 0}} {xmpa1 5 2 ampb {refp CMR} {topc 0}} 0.4}
-        {{xmna2 5 1 AMP {rbotp VOCM} {topc 0}} {xmpa2 5 2 ampb {rbotp VOCM} {topc 0}} 0.4}
-        {{xmnr2 5 1 RST {rbotp OUTP} {botc 0}} {xmpr2 5 2 rstb {rbotp OUTP} {botc 0}} 0.4}
+        {{xmian 1 1 AMP {VSS ampb} {topc 0 reach 1.5}} {xmiap 2 1 AMP {VDD ampb} {topc 0}} 0.8}
+        {{xmnr1 5 2 RST {refp CMC} {botc 0}} {xmpr1 5 4 rstb {refp CMC} {botc 0}} 0.4}
+        {{xmna1 5 2 AMP {refp CMR} {topc 0}} {xmpa1 5 4 ampb {refp CMR} {topc 0}} 0.4}
+        {{xmna2 5 2 AMP {rbotp VOCM} {topc 0}} {xmpa2 5 4 ampb {rbotp VOCM} {topc 0}} 0.4}
+        {{xmnr2 5 2 RST {rbotp OUTP} {botc 0}} {xmpr2 5 4 rstb {rbotp OUTP} {botc 0}} 0.4}
         {{xmshn 5 2 RST {OUTP OUTN} {botc 0}} {xmshp 5 4 rstb {OUTP OUTN} {botc 0}} 0.4}
-        {{xmnr4 5 1 RST {OUTN rbotn} {botc 0}} {xmpr4 5 2 rstb {rbotn OUTN} {botc 0}} 0.4}
-        {{xmna4 5 1 AMP {VOCM rbotn} {topc 0}} {xmpa4 5 2 ampb {rbotn VOCM} {topc 0}} 0.4}
-        {{xmna3 5 1 AMP {CMR refn} {topc 0}} {xmpa3 5 2 ampb {refn CMR} {topc 0}} 0.4}
-        {{xmnr3 5 1 RST {CMC refn} {botc 0}} {xmpr3 5 2 rstb {refn CMC} {botc 0}} 0.8}
-        {{xmirn 1 1 RST {rstb VSS} {topc 0 reach 1.5}} {xmirp 2 1 RST {rstb VDD} {topc 0}} 0}
+        {{xmnr4 5 2 RST {rbotn OUTN} {botc 0}} {xmpr4 5 4 rstb {rbotn OUTN} {botc 0}} 0.4}
+        {{xmna4 5 2 AMP {rbotn VOCM} {topc 0}} {xmpa4 5 4 ampb {rbotn VOCM} {topc 0}} 0.4}
+        {{xmna3 5 2 AMP {refn CMR} {topc 0}} {xmpa3 5 4 ampb {refn CMR} {topc 0}} 0.4}
+        {{xmnr3 5 2 RST {refn CMC} {botc 0}} {xmpr3 5 4 rstb {refn CMC} {botc 0}} 0.8}
+        {{xmirn 2 1 RST {rstb VSS} {topc 0}} {xmirp 4 1 RST {rstb VDD} {topc 0}} 0}
     }
     set tracks {VSS 0 1 VDD 0 1 refp 0 1 rbotp 0 1 rbotn 0 1 refn 0 1 ampb 1 1 OUTP 1 1 rstb 1 1 OUTN 2 1 CMC 3 1 VOCM 4 1 CMR 5 1}
 
@@ -603,8 +603,10 @@ proc draw_cmfb {} {
     foreach column $columns width $widths {
         lappend lefts $x
         lappend centres [expr {$x + $width / 2.0}]
+        lappend gaps [expr {$x + $width + [lindex $column 2] / 2.0}]
         set x [expr {$x + $width + [lindex $column 2]}]
     }
+    set edge [expr {$total / 2.0}]
     new_row n 0.0 $tracks
     foreach column $columns left $lefts width $widths {
         lassign [lindex $column 0] name w nf gate nets options
@@ -618,13 +620,13 @@ proc draw_cmfb {} {
     }
     ring_around pring VDD n {p} * 2.6
 
-    # lay the capacitor array above in columns RP SP SP | SN SN RN of ten units, each group's
-    # bottom plates in one Metal5 sheet, each column's top plates in one TopMetal1 strip
+    # lay the capacitor array above in columns RP RP SP SP | SN SN RN RN of eleven units, each
+    # group's bottom plates in one Metal5 sheet, each column's top plates in one TopMetal1 strip
     set y_ring [expr {[lindex $::ring(pring) 4] + 0.7}]
     set jogs [list [expr {$y_ring + 0.8}] [expr {$y_ring + 2.0}] [expr {$y_ring + 3.2}]]
     set y_pad [expr {$y_ring + 4.6}]
     set y_array [expr {$y_pad + 3.0}]
-    set units 10
+    set units 11
     set params [sg13g2::cap_cmim_defaults]
     foreach {key value} {w 1.8 l 1.8 lmin 1.8 wmin 1.8 doports 0} { dict set params $key $value }
     box values 0um 0um 0um 0um
@@ -632,7 +634,7 @@ proc draw_cmfb {} {
     set unit [instance list celldef cap_unit]
     select cell cap_unit
     delete
-    foreach {left count} {-10.65 1 -6.75 2 0.45 2 7.65 1} {
+    foreach {left count} {-13.95 2 -6.75 2 0.45 2 7.65 2} {
         rect m5 $left [expr {$y_array - 1.2}] [expr {$left + 3.3 * ($count - 1) + 3.0}] [expr {$y_array + 3.0 * $units}]
         for {set column 0} {$column < $count} {incr column} {
             set x [expr {$left + 3.3 * $column}]
@@ -645,16 +647,19 @@ proc draw_cmfb {} {
     }
     select clear
 
-    # join the sense columns' top plates below the array, and lead the refresh columns down
-    rect m6 -6.07 [expr {$y_array - 1.69}] 6.07 [expr {$y_array - 0.05}]
-    foreach x {-5.25 -1.95 1.95 5.25} { rect m6 [expr {$x - 0.82}] [expr {$y_array - 1.69}] [expr {$x + 0.82}] [expr {$y_array + 1.0}] }
-    foreach x {-9.15 9.15} { rect m6 [expr {$x - 0.82}] [expr {$y_pad - 0.82}] [expr {$x + 0.82}] [expr {$y_array + 1.0}] }
-    rect m6 -0.82 [expr {$y_pad - 0.82}] 0.82 [expr {$y_array - 0.05}]
+    # join each group's top plates below the array, and lead the joins down to their pads
+    foreach {x1 x2} {-13.27 -8.33 -6.07 6.07 8.33 13.27} { rect m6 $x1 [expr {$y_array - 1.69}] $x2 [expr {$y_array - 0.05}] }
+    foreach x {-12.45 -9.15 -5.25 -1.95 1.95 5.25 9.15 12.45} { rect m6 [expr {$x - 0.82}] [expr {$y_array - 1.69}] [expr {$x + 0.82}] [expr {$y_array + 1.0}] }
+    foreach x {-10.8 0 10.8} { rect m6 [expr {$x - 0.82}] [expr {$y_pad - 0.82}] [expr {$x + 0.82}] [expr {$y_array - 0.05}] }
 
+    # lead the plates from the trunks in the column gaps
+    set refresh_x [expr {-[lindex $gaps 1]}]
+    set bottom_x [expr {-[lindex $gaps 3]}]
+    set output_x [expr {-[lindex $gaps 4]}]
     foreach sign {-1 1} {
-        lead [expr {$sign * 6.53}] [lindex $jogs 0] [expr {$sign * 9.15}] $y_pad top
-        lead [expr {$sign * 3.09}] [lindex $jogs 1] [expr {$sign * 8.2}] [expr {$y_array - 0.6}] bottom
-        lead [expr {$sign * 1.37}] [lindex $jogs 2] [expr {$sign * 4.0}] [expr {$y_array - 0.6}] bottom 0.8
+        lead [expr {$sign * $refresh_x}] [lindex $jogs 0] [expr {$sign * 10.8}] $y_pad top
+        lead [expr {$sign * $bottom_x}] [lindex $jogs 1] [expr {$sign * 8.2}] [expr {$y_array - 0.6}] bottom
+        lead [expr {$sign * $output_x}] [lindex $jogs 2] [expr {$sign * 2.9}] [expr {$y_array - 0.6}] bottom 0.8
     }
     plate_stack 0 $y_pad top
 
@@ -662,22 +667,22 @@ proc draw_cmfb {} {
     set amp [lindex $centres 0]
     set rst [lindex $centres end]
     foreach sign {-1 1} {
-        trunk VSS [expr {$sign * 11.5}] 0.8 {n nring:bottom} bottom
-        trunk VDD [expr {$sign * 10.3}] 0.8 {p pring:bottom pring:top} bottom
+        trunk VSS [expr {$sign * ($edge + 1.84)}] 0.8 {n nring:bottom} bottom
+        trunk VDD [expr {$sign * ($edge + 0.64)}] 0.8 {p pring:bottom pring:top} bottom
     }
     trunk AMP $amp 0.3 {n p} bottom
     trunk ampb [expr {$amp + 0.805}] 0.3 {n p}
     trunk RST $rst 0.3 {n p} bottom
     trunk rstb [expr {$rst - 0.805}] 0.3 {n p}
-    trunk VOCM -4.81 0.3 {n p} bottom
-    trunk CMR 4.81 0.3 {n p} bottom
+    trunk VOCM [lindex $gaps 2] 0.3 {n p} bottom
+    trunk CMR [expr {-[lindex $gaps 2]}] 0.3 {n p} bottom
     trunk CMC 0.0 0.3 [list n p y=$y_pad] bottom
-    trunk OUTP -1.37 0.8 [list n p y=[lindex $jogs 2]] bottom
-    trunk OUTN 1.37 0.8 [list n p y=[lindex $jogs 2]] bottom
-    trunk rbotp -3.09 0.3 [list n p y=[lindex $jogs 1]]
-    trunk rbotn 3.09 0.3 [list n p y=[lindex $jogs 1]]
-    trunk refp -6.53 0.3 [list n p y=[lindex $jogs 0]]
-    trunk refn 6.53 0.3 [list n p y=[lindex $jogs 0]]
+    trunk OUTP -$output_x 0.8 [list n p y=[lindex $jogs 2]] bottom
+    trunk OUTN $output_x 0.8 [list n p y=[lindex $jogs 2]] bottom
+    trunk rbotp -$bottom_x 0.3 [list n p y=[lindex $jogs 1]]
+    trunk rbotn $bottom_x 0.3 [list n p y=[lindex $jogs 1]]
+    trunk refp -$refresh_x 0.3 [list n p y=[lindex $jogs 0]]
+    trunk refn $refresh_x 0.3 [list n p y=[lindex $jogs 0]]
 
     finish cmfb [expr {[lindex $::ring(nring) 2] - 0.9}] 0 {OUTP OUTN CMC CMR VOCM AMP RST VDD VSS}
 }

@@ -10,7 +10,8 @@ SLOTS = 5
 BITS = (8, 4, 2, 1)                 # tap unit sizes of magnitude bits m3..m0, in Cu
 TRIM_BITS = 6
 MID_CODE = 32
-WAIT_CYCLES = 24
+WAIT_CYCLES = 12
+CHANGE_RESULTS = 2
 DRAIN_CYCLES = 6
 BOLTZMANN = 1.380649e-23
 FULL_SCALE_PEAK_V = 0.2             # 400 mVpp differential output
@@ -197,75 +198,83 @@ def output_noise_v(params):
 
 # Calibration search, cycle by cycle as rtl/cal_sar.sv
 
-def calibrate(params, sample, rng=None, noise=True, first_pp=1):
+def calibrate(params, sample, rng=None, noise=True, first_pp=1, trace=None):
     """Final trim codes of OTA A and B, and the cycles from reset release to DONE.
 
-    Each cycle is one LCLK period. The strobe on rising edge n decides on the output of the
-    OTA that amplified in period n - 1; PP is high in the periods of OTA A."""
+    Period n starts at rising edge n of LCLK, and edge 0 releases the reset. PP is high in the
+    periods where OTA A amplifies, and first_pp is its level in period 0. The trim latches are
+    open while LCLK is low, so the codes in effect for a period are those latched at the edge
+    that starts it. A list passed as trace receives those codes (A, B) for every period."""
     sigma = np.hypot(output_noise_v(params), params.comparator_noise_v) if noise else 0.0
-    state, count, bit_index, strobes, votes, stale, decision = "WAIT", 0, 5, 0, 0, False, False
-    trims = [MID_CODE, MID_CODE]
-    sel = 0
+    state, count, bit_index, strobes, votes, sel, window = "WAIT", 0, 5, 0, 0, 0, False
+    codes = [MID_CODE, MID_CODE]
+    trims = in_effect = (MID_CODE, MID_CODE)
     comp_held = phase_held = 0
-    trim_in_period = {}
+    decide, next_code = False, MID_CODE
     for cycle in range(400):
-        pp = (first_pp + cycle) % 2
 
-        # Posedge: search state and trims
-        if cycle > 0:
-            decision_ready = phase_held == sel
-            reset_starts = phase_held != sel
-            majority = bit_index <= 1
-            last_strobe = strobes == 2 if majority else True
-            comp_high = (votes + comp_held) >= 2 if majority else bool(comp_held)
-            code = trims[sel]
-            trial = 1 << bit_index
-            next_code = ((code & ~trial) if decision else code) | ((trial >> 1) if bit_index else 0)
-            if state == "WAIT":
-                count += 1
-                if count == WAIT_CYCLES:
-                    count, state = 0, "COLLECT"
-            elif state == "COLLECT":
-                if decision_ready:
-                    if stale:
-                        stale = False
-                    elif last_strobe:
-                        decision, strobes, votes, state = comp_high, 0, 0, "APPLY"
-                    else:
-                        strobes += 1
-                        votes += comp_held
-            elif state == "APPLY":
-                if reset_starts:
-                    trims[sel] = next_code
-                    if bit_index:
-                        bit_index, stale, state = bit_index - 1, True, "COLLECT"
-                    elif sel == 0:
-                        bit_index, sel, state = 5, 1, "COLLECT"
-                    else:
-                        state = "DRAIN"
-            elif state == "DRAIN":
-                count += 1
-                if count == DRAIN_CYCLES:
-                    count, state = 0, "READY"
-            elif state == "READY":
-                return trims[0], trims[1], cycle
-        trim_in_period[cycle] = tuple(trims)
-
-        # Strobe at this rising edge on the output of the OTA that amplified in the period before
-        previous = cycle - 1
-        amplified = 0 if (first_pp + previous) % 2 == 1 else 1
+        # Strobe the OTA that amplified in the period before, when the mux holds it
+        # Other strobes read an OTA in reset, and the window keeps them out of the search.
         comp = 0
-        if previous >= 0 and amplified == sel:
-            code = trim_in_period[previous][sel]
-            level = (sample.offset_v[sel] + trim_output(params, code, sel, sample)
+        amplified = 0 if (first_pp + cycle - 1) % 2 else 1
+        if cycle > 0 and amplified == sel:
+            level = (sample.offset_v[sel] + trim_output(params, in_effect[sel], sel, sample)
                      - sample.comparator_offset_v)
             if noise:
                 level += rng.normal(0, sigma)
             comp = int(level > 0)
 
-        # Negedge: COMP and PP
-        comp_held = comp
-        phase_held = pp
+        # Close the latches
+        in_effect = trims
+        if trace is not None:
+            trace.append(in_effect)
+
+        # Step the search registers and the window
+        # Edge 0 is the release itself, which the registers still see in reset.
+        if cycle > 0:
+            sel_next = 1 if sel or (decide and bit_index == 0) else 0
+            window_next = (1 - phase_held) == sel_next
+            if state == "WAIT":
+                count += 1
+                if count == WAIT_CYCLES:
+                    count, state = 0, "SEARCH"
+            elif state == "SEARCH":
+                if decide:
+                    strobes, votes = 0, 0
+                    codes[sel] = next_code
+                    if bit_index:
+                        bit_index -= 1
+                    elif sel == 0:
+                        bit_index, sel, state = 5, 1, "CHANGE"
+                    else:
+                        state = "DRAIN"
+                elif window:
+                    strobes += 1
+                    votes += comp_held
+            elif state == "CHANGE":
+                if window:
+                    count += 1
+                    if count == CHANGE_RESULTS:
+                        count, state = 0, "SEARCH"
+            elif state == "DRAIN":
+                count += 1
+                if count == DRAIN_CYCLES:
+                    count, state = 0, "READY"
+            window = window_next
+
+        # Take COMP and PP on the falling edge, and raise DONE
+        comp_held, phase_held = comp, (first_pp + cycle) % 2
+        if state == "READY":
+            return codes[0], codes[1], cycle + 0.5
+
+        # Settle the decision and pass it through the open latches
+        majority = bit_index <= 1
+        last_strobe = strobes == 2 if majority else True
+        comp_high = votes + comp_held >= 2 if majority else comp_held == 1
+        decide = state == "SEARCH" and window and last_strobe
+        trial = 1 << bit_index
+        next_code = ((codes[sel] & ~trial) if comp_high else codes[sel]) | ((trial >> 1) if bit_index else 0)
+        trims = tuple(next_code if decide and ota == sel else codes[ota] for ota in (0, 1))
     raise ModelError("the search did not reach READY in 400 cycles")
 
 

@@ -16,14 +16,15 @@ module cal_sar (
 );
 
     localparam logic [5:0] MIDCODE = 6'd32;
-    localparam logic [5:0] WAIT_CYCLES = 6'd24;
-    localparam logic [2:0] DRAIN_CYCLES = 3'd6;
+    localparam logic [4:0] WAIT_CYCLES = 5'd12;
+    localparam logic [4:0] CHANGE_RESULTS = 5'd2;
+    localparam logic [4:0] DRAIN_CYCLES = 5'd6;
 
-    localparam logic [2:0] WAIT    = 3'd0;
-    localparam logic [2:0] COLLECT = 3'd1;
-    localparam logic [2:0] APPLY   = 3'd2;
-    localparam logic [2:0] DRAIN   = 3'd3;
-    localparam logic [2:0] READY   = 3'd4;
+    localparam logic [2:0] WAIT   = 3'd0;
+    localparam logic [2:0] SEARCH = 3'd1;
+    localparam logic [2:0] CHANGE = 3'd2;
+    localparam logic [2:0] DRAIN  = 3'd3;
+    localparam logic [2:0] READY  = 3'd4;
 
     // Synchronize the reset release
     logic power_good;
@@ -42,7 +43,7 @@ module cal_sar (
     end
 
     // Capture the comparator and the phase
-    // The strobe fires on the rising edge, so COMP and PP are taken half a period later.
+    // The strobe fires on the rising edge, and COMP goes straight into its flop on the falling edge.
     logic comp_held, phase_held;
 
     always_ff @(negedge lclk or negedge sync_second) begin
@@ -58,111 +59,110 @@ module cal_sar (
     // Search state
     // Keep the 3-bit state code through synthesis, so unused states still restart the search.
     (* fsm_encoding = "none" *) logic [2:0] state;
-    logic [5:0] count;
+    logic [4:0] count;
     logic [2:0] bit_index;
     logic [1:0] strobes;
     logic [1:0] votes;
-    logic       stale;
-    logic       decision;
+    logic [5:0] code_a, code_b;
 
-    // A decision on the searched OTA is ready when the previous strobe ended its amplify
-    // period. OTA A amplifies with PP high, so its result is seen while PP is low.
-    logic decision_ready, reset_starts, majority, last_strobe, comp_high, unused;
+    // The window flop marks the period whose falling edge holds the searched OTA's result.
+    // OTA A amplifies with PP high, so its result is held while PP is low. PP alternates, so the
+    // next capture of PP is the inverse of the last one.
+    logic window, decide, majority, last_strobe, comp_high, sel_next, unused;
     logic [5:0] code, trial_bit, next_code;
 
-    assign unused = (state > READY) || (bit_index > 3'd5) || (strobes == 2'd3) || (votes == 2'd3);
+    assign unused = (state > READY) || (bit_index > 3'd5) || (strobes == 2'd3) || (votes == 2'd3)
+                  || (count > WAIT_CYCLES);
 
-    assign decision_ready = (phase_held == sel);
-    assign reset_starts   = (phase_held != sel);
-    assign majority       = (bit_index <= 3'd1);
-    assign last_strobe    = majority ? (strobes == 2'd2) : 1'b1;
-    assign comp_high      = majority ? ((votes + {1'b0, comp_held}) >= 2'd2) : comp_held;
+    assign majority    = (bit_index <= 3'd1);
+    assign last_strobe = majority ? (strobes == 2'd2) : 1'b1;
+    assign comp_high   = majority ? ((votes + {1'b0, comp_held}) >= 2'd2) : comp_held;
+    assign decide      = (state == SEARCH) && window && last_strobe;
+    assign sel_next    = sel || (decide && (bit_index == 3'd0));
 
-    assign code      = sel ? trimb : trima;
+    assign code      = sel ? code_b : code_a;
     assign trial_bit = 6'd1 << bit_index;
-    assign next_code = (decision ? (code & ~trial_bit) : code)
+    assign next_code = (comp_high ? (code & ~trial_bit) : code)
                      | ((bit_index != 3'd0) ? (trial_bit >> 1) : 6'd0);
+
+    always_ff @(posedge lclk or negedge sync_second) begin
+        if (!sync_second) window <= 1'b0;
+        else              window <= (!unused) && ((~phase_held) == sel_next);
+    end
 
     always_ff @(posedge lclk or negedge sync_second) begin
         if (!sync_second) begin
             state     <= WAIT;
-            count     <= 6'd0;
+            count     <= 5'd0;
             bit_index <= 3'd5;
             strobes   <= 2'd0;
             votes     <= 2'd0;
-            stale     <= 1'b0;
-            decision  <= 1'b0;
-            trima     <= MIDCODE;
-            trimb     <= MIDCODE;
+            code_a    <= MIDCODE;
+            code_b    <= MIDCODE;
             sel       <= 1'b0;
         end else if (unused) begin
 
             // Restart from an unused state
             state     <= WAIT;
-            count     <= 6'd0;
+            count     <= 5'd0;
             bit_index <= 3'd5;
             strobes   <= 2'd0;
             votes     <= 2'd0;
-            stale     <= 1'b0;
-            decision  <= 1'b0;
-            trima     <= MIDCODE;
-            trimb     <= MIDCODE;
+            code_a    <= MIDCODE;
+            code_b    <= MIDCODE;
             sel       <= 1'b0;
         end else begin
             case (state)
 
-                // Let references and CMFB settle with both trims at mid-code
+                // Let the summers' output common mode settle with both trims at mid-code
                 WAIT: begin
-                    count <= count + 6'd1;
-                    if (count == WAIT_CYCLES - 6'd1) begin
-                        count <= 6'd0;
-                        state <= COLLECT;
+                    count <= count + 5'd1;
+                    if (count == WAIT_CYCLES - 5'd1) begin
+                        count <= 5'd0;
+                        state <= SEARCH;
                     end
                 end
 
-                // Collect one strobe, or three for the last two bits
-                COLLECT: begin
-                    if (decision_ready) begin
-                        if (stale) begin
-                            stale <= 1'b0;
-                        end else if (last_strobe) begin
-                            decision <= comp_high;
-                            strobes  <= 2'd0;
-                            votes    <= 2'd0;
-                            state    <= APPLY;
-                        end else begin
-                            strobes <= strobes + 2'd1;
-                            votes   <= votes + {1'b0, comp_held};
-                        end
-                    end
-                end
-
-                // Apply the next trial code as the searched OTA enters reset
-                // The first result after a code change still shows the old code, so it is skipped.
-                APPLY: begin
-                    if (reset_starts) begin
-                        if (sel) trimb <= next_code;
-                        else     trima <= next_code;
+                // Keep the code that the trim latches passed on the falling edge, or collect a vote
+                SEARCH: begin
+                    if (decide) begin
+                        strobes <= 2'd0;
+                        votes   <= 2'd0;
+                        if (sel) code_b <= next_code;
+                        else     code_a <= next_code;
 
                         if (bit_index != 3'd0) begin
                             bit_index <= bit_index - 3'd1;
-                            stale     <= 1'b1;
-                            state     <= COLLECT;
                         end else if (!sel) begin
                             bit_index <= 3'd5;
                             sel       <= 1'b1;
-                            state     <= COLLECT;
+                            state     <= CHANGE;
                         end else begin
                             state <= DRAIN;
+                        end
+                    end else if (window) begin
+                        strobes <= strobes + 2'd1;
+                        votes   <= votes + {1'b0, comp_held};
+                    end
+                end
+
+                // Skip the result that the comparator took on OTA A as SEL moved to OTA B, and one more
+                // while OTA B's output common mode recovers from the comparator's joining
+                CHANGE: begin
+                    if (window) begin
+                        count <= count + 5'd1;
+                        if (count == CHANGE_RESULTS - 5'd1) begin
+                            count <= 5'd0;
+                            state <= SEARCH;
                         end
                     end
                 end
 
                 // Refill the delay line with samples taken after calibration
                 DRAIN: begin
-                    count <= count + 6'd1;
-                    if (count == {3'd0, DRAIN_CYCLES} - 6'd1) begin
-                        count <= 6'd0;
+                    count <= count + 5'd1;
+                    if (count == DRAIN_CYCLES - 5'd1) begin
+                        count <= 5'd0;
                         state <= READY;
                     end
                 end
@@ -174,6 +174,19 @@ module cal_sar (
         end
     end
 
+    // Pass the trial code while LCLK is low
+    // A decision reaches its trim array inside the searched OTA's reset period, half a period
+    // after the strobe, so the next amplify period already runs at the new code. The latches
+    // close on the rising edge, before the search registers take the same code. They need no
+    // reset of their own: in reset the codes sit at mid-code, and the phase generator holds
+    // LCLK low while EN is low, so the latches are open.
+    always_latch begin
+        if (!lclk) begin
+            trima = (decide && !sel) ? next_code : code_a;
+            trimb = (decide && sel) ? next_code : code_b;
+        end
+    end
+
     // Drive CAL and DONE on the falling edge
     // Both change while LCLK is low, so the strobe gate never sees a runt pulse.
     always_ff @(negedge lclk or negedge sync_second) begin
@@ -181,7 +194,7 @@ module cal_sar (
             cal  <= 1'b0;
             done <= 1'b0;
         end else begin
-            cal  <= (state == WAIT) || (state == COLLECT) || (state == APPLY);
+            cal  <= (state == WAIT) || (state == SEARCH) || (state == CHANGE);
             done <= (state == READY);
         end
     end

@@ -13,15 +13,18 @@ from wake import (HOLD_NS, OUTPUT_COLUMNS, PERIOD_NS, TRIM_COLUMNS, crossing, he
                   ready, trajectory)
 
 FULL_SCALE_PEAK = 0.2       # V differential, half of 400 mVpp
-RECORD = 20                 # samples after calibration, one period of the input
-SIGNAL_BIN = 1              # the input lies at fs/20
-COMPARED = 2                # input periods after DONE that the wake figure compares
-WAIT_PERIODS = 24           # the logic's wait from CAL's rise to the first decision
-WAIT_WINDOW = (14, 24)      # periods after CAL rises, the end of the wait
+RECORD = 10                 # outputs in which each OTA sees every phase of the input at fs/5 once
+SIGNAL_BIN = 2              # the input lies at fs/5
+COMPARED = 2                # patterns of RECORD outputs after DONE that the wake figure compares
+WAIT_PERIODS = 12           # the logic's wait from CAL's rise to the first decision
+WAIT_WINDOW = (6, 12)       # periods after CAL rises, the end of the wait
 DECISIONS = 6
 SAME_SLOTS = 10             # periods after which one OTA reads the same slots again
+SETTLED_NS = 0.1            # before the strobe, where the common mode is read
+RAW_COLUMNS = ("v(outap)", "v(outan)", "v(outbp)", "v(outbn)")
 REFERENCE_COLUMNS = ("v(xdut.xcore.vtrh)", "v(xdut.xcore.vtrl)", "v(xdut.xcore.vocm)")
-COLUMNS = ("time", "v(vdd)", "v(en)", "v(xdut.biasok)") + OUTPUT_COLUMNS + ("v(xdut.cal)", "v(done)") + TRIM_COLUMNS + REFERENCE_COLUMNS
+COLUMNS = (("time", "v(vdd)", "v(en)", "v(xdut.biasok)") + OUTPUT_COLUMNS + ("v(xdut.cal)", "v(done)") + RAW_COLUMNS
+           + TRIM_COLUMNS + REFERENCE_COLUMNS)
 
 
 def read_table(path):
@@ -50,14 +53,14 @@ def window(record):
 
 
 def after(record):
-    """Tone at fs/2 against the signal at fs/20, from the first 20 outputs of the window; and the signal's peak-to-peak."""
-    first = window(record)[0]
-    samples = np.array([held(record, n) for n in range(first, first + RECORD)])
+    """Tone at fs/2 against the signal at fs/5, from the last pattern of the window; and the signal's peak-to-peak."""
+    last = window(record)[1]
+    samples = np.array([held(record, n) for n in range(last - RECORD + 1, last + 1)])
     spectrum = np.fft.rfft(samples) / RECORD
     signal = 2 * abs(spectrum[SIGNAL_BIN])
     tone = abs(spectrum[RECORD // 2])
     if signal < 1e-6:
-        raise MeasurementError("no signal at fs/20 after calibration")
+        raise MeasurementError("no signal at fs/5 after calibration")
     return 20 * np.log10(max(tone, 1e-12) / signal), 2 * signal
 
 
@@ -66,8 +69,8 @@ def steps(record):
 
     The two trial codes of the last two decisions differ by one code, and one of them is the final code or its
     neighbour. The step between them is the mean change of the held output between periods 10 apart, so that both
-    outputs of a pair come from the same OTA and the same slots, each taken where the reset and amplify phases
-    before it both ran at its code."""
+    outputs of a pair come from the same OTA and the same slots. A code reaches the trims inside its OTA's reset
+    period, so each output is taken from an amplify period that started at its code."""
     start = crossing(record, "v(xdut.cal)")
     end = crossing(record, "v(xdut.cal)", rising=False, after=start)
     found = {}
@@ -82,7 +85,7 @@ def steps(record):
         for index in (DECISIONS - 2, DECISIONS - 1):
             applied = path[index][0]
             following = path[index + 1][0] if index + 1 < len(path) else end
-            clean.append([n for n in range(int(applied * 1e9 / PERIOD_NS) + 2, int(following * 1e9 / PERIOD_NS))
+            clean.append([n for n in range(int(applied * 1e9 / PERIOD_NS) + 1, int(following * 1e9 / PERIOD_NS))
                           if n % 2 == parity])
         pairs = [(n, m) for n in clean[0] for m in clean[1] if (m - n) % SAME_SLOTS == 0]
         if not pairs:
@@ -104,6 +107,33 @@ def references(record):
     return float(span.min()), float(span.max()), float(common.min()), float(common.max())
 
 
+def common_mode(record):
+    """Each OTA's output common mode at its first decision against VOCM, and its change against VOCM from then to
+    its last code change, in V, for the OTA whose common mode changes most.
+
+    A decision's strobe is the rising edge before the trial code that it sets, which reaches the trims in the
+    low half of the period that the strobe starts. The common mode is read just before that strobe."""
+    start = crossing(record, "v(xdut.cal)")
+    end = crossing(record, "v(xdut.cal)", rising=False, after=start)
+    against_vocm, drift = [], []
+    for ota in ("a", "b"):
+        path = [(time, code) for time, code in trajectory(record, ota, start) if time <= end + PERIOD_NS * 1e-9]
+        if len(path) < DECISIONS:
+            raise MeasurementError(f"OTA {ota.upper()} took {len(path)} trial codes by the end of its search, expected {DECISIONS}")
+        levels = []
+        for time, code in (path[1], path[-1]):
+            strobe = np.floor(time * 1e9 / PERIOD_NS) * PERIOD_NS * 1e-9 - SETTLED_NS * 1e-9
+            positive = np.interp(strobe, record.time, record[f"v(out{ota}p)"])
+            negative = np.interp(strobe, record.time, record[f"v(out{ota}n)"])
+            vocm = np.interp(strobe, record.time, record["v(xdut.xcore.vocm)"])
+            levels.append(((positive + negative) / 2, vocm))
+        (first, vocm_first), (last, vocm_last) = levels
+        against_vocm.append(first - vocm_first)
+        drift.append((first - vocm_first) - (last - vocm_last))
+    worst = max(range(2), key=lambda index: abs(drift[index]))
+    return against_vocm[worst], drift[worst]
+
+
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "spur.dat"
     print(f"spur: reading {path}")
@@ -113,6 +143,7 @@ def main(argv):
         tone_after, swing = after(record)
         trims = steps(record)
         span_min, span_max, common_min, common_max = references(record)
+        cm_vocm, cm_drift = common_mode(record)
         figures = ready(record, RECORD)
     except MeasurementError as error:
         print(f"spur: {error}", file=sys.stderr)
@@ -128,6 +159,8 @@ def main(argv):
     print(f"trim_span_max_mv = {span_max * 1000:.4g}")
     print(f"vocm_min_v = {common_min:.4g}")
     print(f"vocm_max_v = {common_max:.4g}")
+    print(f"cm_vocm_mv = {cm_vocm * 1000:.4g}")
+    print(f"cm_error_mv = {abs(cm_drift) * 1000:.4g}")
     for name in ("biasok_ns", "done_ns", "settle_ns", "ready_ns", "pattern_change_mv"):
         print(f"{name} = {figures[name]:.5g}")
     return 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling of the bias current and the references, and BIASOK's rise, from the start-up bench's records."""
+"""Settling of the bias current and the references, and BIASOK's rise and fall, from the start-up bench's records."""
 
 import os
 import sys
@@ -13,8 +13,8 @@ from weights import MeasurementError, read_wrdata  # noqa: E402
 COLUMNS = ("time", "v(vdd)", "v(en)", "v(biasok)", "v(xdut.vcmi)", "v(xdut.vcms)", "v(xdut.vocm)",
            "v(xdut.vtrh)", "v(xdut.vtrl)", "i(vnbias)", "i(vpbias)")
 REFERENCES = ("vcmi", "vcms", "vocm", "vtrh", "vtrl")
-CASES = ("ramp", "enable", "slow")
-FAST_CASES = ("ramp", "enable")   # the slow ramp raises BIASOK before the supply is up
+CASES = ("ramp", "enable", "slow", "pulse")
+FAST_CASES = ("ramp", "enable", "pulse")   # the slow ramp raises BIASOK before the supply is up
 PERIOD_NS = 5.0
 SAMPLE_NS = 0.05               # before each rising clock edge, where the references are used
 BAND = 0.01
@@ -48,14 +48,39 @@ def read_record(path):
     return Record(table)
 
 
+def crossings(record, name, rising):
+    """Instants at which a column crosses half the final supply in one direction."""
+    level = record[name] - record.supply / 2
+    above = level > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = level[index] / (level[index] - level[index + 1])
+    return record.time[index] + fraction * (record.time[index + 1] - record.time[index])
+
+
+def pulse_window(record):
+    """EN's fall and its return in the pulse case."""
+    falls = crossings(record, "v(en)", rising=False)
+    if len(falls) != 1:
+        raise MeasurementError(f"EN falls {len(falls)} times during the record, expected once")
+    returns = crossings(record, "v(en)", rising=True)
+    returns = returns[returns > falls[0]]
+    if len(returns) == 0:
+        raise MeasurementError("EN does not return high after its fall")
+    return float(falls[0]), float(returns[0])
+
+
 def start_time(record, case):
-    """Supply at its final value for the ramps, EN's rise for the release from power-down."""
+    """Supply at its final value for the ramps, EN's rise for the release from power-down, EN's return after the
+    pulse."""
     if case == "enable":
         high = np.nonzero(record["v(en)"] > record.supply / 2)[0]
         if len(high) == 0 or high[0] == 0:
             raise MeasurementError("EN does not rise during the record")
         return float(np.interp(record.supply / 2, record["v(en)"][high[0] - 1:high[0] + 1],
                                record.time[high[0] - 1:high[0] + 1]))
+    if case == "pulse":
+        return pulse_window(record)[1]
     final = np.nonzero(record["v(vdd)"] >= SUPPLY_FINAL * record.supply)[0]
     return float(record.time[final[0]])
 
@@ -99,11 +124,44 @@ def biasok_rise(record):
                            record.time[index - 1:index + 1]))
 
 
+def time_below(record, name, begin, end):
+    """Time that a column spends under half the final supply between two instants, on its linear interpolation."""
+    inside = (record.time > begin) & (record.time < end)
+    times = np.concatenate(([begin], record.time[inside], [end]))
+    level = np.interp(times, record.time, record[name]) - record.supply / 2
+    total = 0.0
+    for left, right, first, second in zip(times[:-1], times[1:], level[:-1], level[1:]):
+        if first < 0 and second < 0:
+            total += right - left
+        elif (first < 0) != (second < 0):
+            crossing = left + first / (first - second) * (right - left)
+            total += crossing - left if first < 0 else right - crossing
+    return float(total)
+
+
+def pulse_release(record, fall, back):
+    """Time BIASOK spends low inside the EN pulse, and the instant the logic leaves reset after it.
+
+    The logic is reset while EN or BIASOK is low, so it leaves reset as EN returns unless BIASOK is low then."""
+    if record.at("v(biasok)", fall) < record.supply / 2:
+        raise MeasurementError("BIASOK is not high when EN falls")
+    low = time_below(record, "v(biasok)", fall, back)
+    if record.at("v(biasok)", back) >= record.supply / 2:
+        return low, back
+    rises = crossings(record, "v(biasok)", rising=True)
+    rises = rises[rises > back]
+    if len(rises) == 0:
+        raise MeasurementError("BIASOK does not rise again after the pulse")
+    return low, float(rises[0])
+
+
 def figures(record, case):
-    """Settling times in ns, errors at BIASOK's rise in mV and BIASOK's peak before the start for one run.
+    """Settling times in ns, errors at BIASOK's rise in mV and BIASOK's peak before the start for one run, and for
+    the pulse case the time BIASOK spends low inside the pulse.
 
     A reference's error at BIASOK is read where the circuit uses it, just before the first rising clock edge after
-    BIASOK's rise, so the switching ripple between edges does not count."""
+    BIASOK's rise, so the switching ripple between edges does not count. After the pulse it is read at the first
+    edge after the logic leaves reset."""
     start = start_time(record, case)
     before = record.time < start
     if case == "enable":
@@ -111,11 +169,16 @@ def figures(record, case):
         down = before & (record["v(vdd)"] >= 0.9 * record.supply)
         if np.any(record["v(biasok)"][down] > 0.1 * record.supply):
             raise MeasurementError("BIASOK is high in power-down")
-    rise = biasok_rise(record)
+    if case == "pulse":
+        fall = pulse_window(record)[0]
+        low, rise = pulse_release(record, fall, start)
+        found = {"en_low_ns": 1e9 * (start - fall), "biasok_low_ns": 1e9 * low, "failures": 0 if low > 0 else 1}
+    else:
+        rise = biasok_rise(record)
+        found = {"biasok_early_v": float(np.max(record["v(biasok)"][before], initial=0.0))}
     used = first_sample_after(rise)
     if used > record.time[-1]:
         raise MeasurementError("the record ends before the first clock edge after BIASOK's rise")
-    found = {"biasok_early_v": float(np.max(record["v(biasok)"][before], initial=0.0))}
     current = []
     for column in ("i(vnbias)", "i(vpbias)"):
         times, values = samples(record, np.abs(record[column]), start)

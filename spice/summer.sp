@@ -11,7 +11,7 @@ xcore SUMP SUMN AMP RST T5 T4 T3 T2 T1 T0 VCMI VOCM VTRH VTRL PBIAS NBIAS OUTP O
 * amplifier and common-mode feedback
 * OTA, 1.1 mA for 6 mS against about 0.5 pF per side (OTAP - OTAN rises with gatep - gaten)
 xota gatep gaten OTAP OTAN CMC CMR PBIAS NBIAS VDD VSS ota
-* CMFB, 103 fF sense and 51 fF refresh capacitors a side, output short in reset
+* CMFB, 113 fF sense and refresh capacitors a side, output short in reset
 xcmfb OUTP OUTN CMC CMR VOCM AMP RST VDD VSS cmfb
 
 * offset trim

@@ -6,14 +6,15 @@ module cal_sar_tb;
 
     localparam int PERIOD_PS = 5000;
     localparam int LSB_UV = 3125;
-    localparam int WAKE_LIMIT_CYCLES = 2 + 24 + 65 + 6;
+    localparam int WAKE_LIMIT_CYCLES = 2 + 12 + 1 + 20 + 3 + 20 + 6;
 
-    logic lclk = 1'b0;
+    logic lclk;
     logic en, biasok, pp, comp;
     logic [5:0] trima, trimb;
     logic cal, sel, done;
 
     int failures = 0;
+    logic watching = 1'b0;
 
     cal_sar dut (
         .lclk(lclk), .en(en), .biasok(biasok), .pp(pp), .comp(comp),
@@ -21,11 +22,14 @@ module cal_sar_tb;
     );
 
     // Clock and ping-pong phase
-    // PP follows the rising edge by 100 ps, as PPL does behind the phase generator.
-    always #2.5 lclk = ~lclk;
+    // LCLK is the clock gated with EN, as the phase generator drives it. PP follows the
+    // rising edge by 100 ps, as PPL does.
+    logic clk = 1'b0;
+    always #2.5 clk = ~clk;
+    assign lclk = clk & en;
 
     initial pp = 1'b0;
-    always @(posedge lclk) pp <= #0.1 ~pp;
+    always @(posedge clk) pp <= #0.1 ~pp;
 
     // OTA and comparator model
     int offset_a, offset_b;
@@ -59,39 +63,45 @@ module cal_sar_tb;
         return noise_state[0];
     endfunction
 
-    // Record the state of each period just after its rising edge
-    always @(posedge lclk) begin
+    // Record the codes and the selection of each period just after its rising edge
+    always @(posedge clk) begin
         #0.5;
         code_a[0] = code_a[1]; code_a[1] = code_a[2]; code_a[2] = trima;
         code_b[0] = code_b[1]; code_b[1] = code_b[2]; code_b[2] = trimb;
         phase[0]  = phase[1];  phase[1]  = phase[2];  phase[2]  = pp;
         selected[0] = selected[1]; selected[1] = selected[2]; selected[2] = sel;
+    end
 
-        // Check that a new code starts with its OTA's reset period
-        if (en && biasok && code_a[2] !== code_a[1] && code_a[1] !== 6'bx && phase[2] !== 1'b0) begin
+    // Check that a code moves only while LCLK is low in its own OTA's reset period
+    // OTA A resets in periods with PP low, OTA B in periods with PP high.
+    always @(trima) begin
+        if (watching && en && biasok && (lclk !== 1'b0 || pp !== 1'b0)) begin
             failures++;
-            $display("%0t ns: TRIMA changed outside OTA A's reset period", $time);
+            $display("%0t ns: TRIMA changed outside the low phase of OTA A's reset period", $time);
         end
-        if (en && biasok && code_b[2] !== code_b[1] && code_b[1] !== 6'bx && phase[2] !== 1'b1) begin
+    end
+    always @(trimb) begin
+        if (watching && en && biasok && (lclk !== 1'b0 || pp !== 1'b1)) begin
             failures++;
-            $display("%0t ns: TRIMB changed outside OTA B's reset period", $time);
+            $display("%0t ns: TRIMB changed outside the low phase of OTA B's reset period", $time);
         end
     end
 
-    // Strobe on the rising edge while CAL is high, result 1 ns later
-    // A strobe is honest only if the mux picked the OTA that just amplified and its code
-    // was steady through that OTA's reset and amplify periods. Any other strobe returns noise.
-    always @(posedge lclk) begin
+    // Strobe on the rising edge while CAL is high, result 1.9 ns later
+    // A strobe is honest only if the mux held the OTA that just amplified and that OTA's code
+    // was steady through its amplify period. Any other strobe returns noise. The result comes
+    // late in the half period, as the comparator's slowest decision does.
+    always @(posedge clk) begin
         if (cal) begin
             logic amplified_b, honest, result;
             logic [5:0] code;
             int offset;
-            amplified_b = ~phase[2];
-            code   = amplified_b ? code_b[2] : code_a[2];
+            amplified_b = ~pp;
+            code   = amplified_b ? trimb : trima;
             offset = amplified_b ? offset_b : offset_a;
             honest = (selected[2] === amplified_b)
-                   && (phase[1] !== phase[2])
-                   && ((amplified_b ? code_b[1] : code_a[1]) === code);
+                   && (phase[2] === ~amplified_b)
+                   && ((amplified_b ? code_b[2] : code_a[2]) === code);
             if (honest) begin
                 result = (ota_output(offset, code) > 0);
 
@@ -109,19 +119,18 @@ module cal_sar_tb;
             end else begin
                 result = random_bit();
             end
-            comp <= #1 result;
+            comp <= #1.9 result;
         end
     end
 
     // Watch CAL, SEL and DONE
     realtime power_good_at, cal_rise_at, cal_fall_at, done_at;
-    logic watching = 1'b0;
 
     always @(posedge cal) if (watching) cal_rise_at = $realtime;
     always @(negedge cal) if (watching) cal_fall_at = $realtime;
     always @(posedge done) if (watching) done_at = $realtime;
 
-    always @(negedge lclk) begin
+    always @(negedge clk) begin
         if (watching && cal && !sel && trimb !== 6'd32) begin
             failures++;
             $display("%0t ns: TRIMB moved during OTA A's search", $time);
@@ -179,17 +188,23 @@ module cal_sar_tb;
         en = 1'b0;
         biasok = 1'b0;
         watching = 1'b0;
-        repeat (4) @(posedge lclk);
-        #(phase_shift_ps / 1000.0);
+        repeat (4) @(posedge clk);
+
+        // Start the release period with PP low below 5 ns of shift and high above, so each
+        // pair of cases releases in both phases whatever the length of the case before
+        @(posedge clk);
+        while (pp !== (phase_shift_ps < 5000)) @(posedge clk);
+        #((phase_shift_ps % 5000) / 1000.0);
         en = 1'b1;
         #37.3;
         biasok = 1'b1;
         power_good_at = $realtime;
+        $display("%s: released with PP %b", label, pp);
         watching = 1'b1;
 
         // Pull EN low mid-search to check the asynchronous reset
         if (abort_cycles > 0) begin
-            repeat (abort_cycles) @(posedge lclk);
+            repeat (abort_cycles) @(posedge clk);
             #1.3;
             en = 1'b0;
             #0.2;
@@ -197,13 +212,13 @@ module cal_sar_tb;
                 failures++;
                 $display("%s: outputs not reset at once by EN low", label);
             end
-            repeat (3) @(posedge lclk);
+            repeat (3) @(posedge clk);
             #0.7;
             en = 1'b1;
             power_good_at = $realtime;
         end
 
-        repeat (WAKE_LIMIT_CYCLES + 10) @(posedge lclk);
+        repeat (WAKE_LIMIT_CYCLES + 10) @(posedge clk);
         check(label, 1'b1);
     endtask
 

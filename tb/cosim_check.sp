@@ -114,8 +114,12 @@ foreach bit 5 4 3 2 1 0
   let weight = weight / 2
 end
 
-* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL during the search,
-* DONE 6 cycles after CAL falls and within 2 + 24 + 65 + 6 cycles of BIASOK, codes 19 and 53
+* compare with the logic's own timing: CAL within 3 cycles of BIASOK, SEL 30.5 cycles after CAL (31.5 when
+* the first decision waits for PP), CAL's fall 23.5 cycles after SEL, DONE 6 cycles after CAL falls and
+* within 64 cycles of BIASOK, codes 19 and 53
+* From CAL's rise the wait takes 11.5 cycles, and each search takes ten results two cycles apart, 18 cycles
+* from the first to the last. SEL moves half a cycle after OTA A's last result, OTA B's first result comes
+* 4.5 cycles later, after two skipped for the changeover, and CAL falls a cycle after its last.
 if release_edge < 0 | cal_rise < 0 | sel_rise < 0 | cal_fall < 0 | done_rise < 0 | ok = 0
   echo "cosim_check: a measurement failed, no figures printed"
 else
@@ -124,8 +128,13 @@ else
   let cal_fall_cycles = (cal_fall - release_edge) / 5n
   let done_cycles = (done_rise - release_edge) / 5n
   let refill_cycles = (done_rise - cal_fall) / 5n
-  let failures = (cal_rise_cycles gt 3) + (sel_rise_cycles lt cal_rise_cycles + 24) + (sel_rise_cycles gt cal_fall_cycles)
-  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 97) + (code_a ne 19) + (code_b ne 53)
+  let search_a_cycles = sel_rise_cycles - cal_rise_cycles
+  let search_b_cycles = cal_fall_cycles - sel_rise_cycles
+  let failures = (cal_rise_cycles gt 3) + (search_a_cycles lt 30.45) + (search_a_cycles gt 31.55)
+  let failures = failures + (abs(search_b_cycles - 23.5) gt 0.05)
+  let failures = failures + (abs(refill_cycles - 6) gt 0.05) + (done_cycles gt 64) + (code_a ne 19) + (code_b ne 53)
+  echo "search_a_cycles = $&search_a_cycles"
+  echo "search_b_cycles = $&search_b_cycles"
   echo "cal_rise_cycles = $&cal_rise_cycles"
   echo "sel_rise_cycles = $&sel_rise_cycles"
   echo "cal_fall_cycles = $&cal_fall_cycles"

@@ -118,6 +118,12 @@ let lead_max = 0
 let gap_min = 1
 let gap_max = 0
 let skew_max = 0
+let hold_max = 0
+let amp_hold_min = 1
+let rd_hold_min = 1
+let first_hold_min = 1
+let output_adc_min = 1
+let output_hold_min = 1
 
 * edges 1 to 5 end slot n-1 and start slot n, timed from the strobe that ends the period
 foreach n 1 2 3 4 5
@@ -127,6 +133,10 @@ foreach n 1 2 3 4 5
   set edge = "$&edge"
   meas tran tclk when v(clk)=half rise=$edge
   meas tran te when v(strobe)=half rise=1 from=tclk to=tclk+1n
+  let tsource = -1
+  let th = -1
+  meas tran tsource when v(clksrc)=half rise=$edge
+  meas tran th when v(xcmp.ena)=half fall=1 from=te to=te+1n
   let ko = ($n - 1) % 5
   let kn = $n % 5
   set ko = "$&ko"
@@ -157,7 +167,7 @@ foreach n 1 2 3 4 5
     meas tran r5 when v(ampb)=half rise=1 from=te-1n to=te+2n
   end
   let early = te - 1n
-  if te < 0 or t1 < early or t2 < early or t3 < early or t4 < early or t5 < early or r1 < early or r2 < early or r3 < early or r4 < early or r5 < early
+  if te < 0 or tsource < 0 or th < te or t1 < early or t2 < early or t3 < early or t4 < early or t5 < early or r1 < early or r2 < early or r3 < early or r4 < early or r5 < early
     let failed = 1
   end
   let last_fall = max(max(t2, t4), t5)
@@ -170,6 +180,15 @@ foreach n 1 2 3 4 5
   let gap_min = min(gap_min, first_rise - last_fall)
   let gap_max = max(gap_max, first_rise - last_fall)
   let skew_max = max(skew_max, max(abs(t3 - t2), abs(r3 - r2)))
+
+  * ending phases against the comparator's hold and the ADC's hold, 50 ps after CLK's rise at its source
+  let output_fall = min(t4, t5)
+  let hold_max = max(hold_max, th - te)
+  let amp_hold_min = min(amp_hold_min, t5 - th)
+  let rd_hold_min = min(rd_hold_min, t4 - th)
+  let first_hold_min = min(first_hold_min, first_fall - th)
+  let output_adc_min = min(output_adc_min, output_fall - tsource - 50p)
+  let output_hold_min = min(output_hold_min, output_fall - th)
 end
 
 * strobe delay and supply current, running and in power-down
@@ -203,6 +222,18 @@ if failed = 0
   echo "gap_min_ps = $&gap_min_ps"
   echo "gap_max_ps = $&gap_max_ps"
   echo "acqb_skew_ps = $&acqb_skew_ps"
+  let hold_ps = 1e12*hold_max
+  let amp_after_hold_ps = 1e12*amp_hold_min
+  let rd_after_hold_ps = 1e12*rd_hold_min
+  let fall_after_hold_ps = 1e12*first_hold_min
+  let output_after_adc_ps = 1e12*output_adc_min
+  let output_after_hold_ps = 1e12*output_hold_min
+  echo "hold_ps = $&hold_ps"
+  echo "amp_after_hold_ps = $&amp_after_hold_ps"
+  echo "rd_after_hold_ps = $&rd_after_hold_ps"
+  echo "fall_after_hold_ps = $&fall_after_hold_ps"
+  echo "output_after_adc_ps = $&output_after_adc_ps"
+  echo "output_after_hold_ps = $&output_after_hold_ps"
   echo "strobe_ps = $&strobe_ps"
   echo "run_ua = $&run_ua"
   echo "off_ua = $&off_ua"

@@ -1,19 +1,19 @@
-spur: fs/2 tone before and after calibration and the wake time, all tap bits on, a sine at fs/20
+spur: fs/2 tone before and after calibration and the wake time, all tap bits on, a sine at fs/5
 
 * link sources and ADC loads
 .include harness.inc
-.include codes15.inc
+.include spur_codes.inc
 
 * enable released in a period with PP low
 ven ens 0 pwl(0 0 17.3n 0 17.35n {vdd})
 ren ens en 1k
 
-* sine at fs/20 for about 400 mVpp differential at the output, 50 Ohm a side
-* Four taps of code 15 give 3.76 times one tap's weight at fs/20. The input's period of 20 clock periods holds
-* two whole rotations of the five slots and the two OTAs, so every output repeats exactly one input period later
-* and slot mismatch does not enter the agreement of the last two periods. Only the 10th harmonic falls on fs/2.
-vinp inps 0 sin(0.85 0.0627 10meg 0 0 20)
-vinn inns 0 sin(0.85 -0.0627 10meg 0 0 20)
+* sine at fs/5 for about 400 mVpp differential at the output, 50 Ohm a side
+* The codes +15 +15 -15 -15 give 3.08 times one tap's weight at fs/5. The input's period of 5 clock periods
+* is odd, so each OTA sees every phase of the input once in 10 periods, in which the slots rotate twice, and
+* every output repeats exactly 10 periods later. No harmonic of fs/5 falls on fs/2.
+vinp inps 0 sin(0.85 0.0766 40meg 0 0 20)
+vinn inns 0 sin(0.85 -0.0766 40meg 0 0 20)
 rinp inps inp 50
 rinn inns inn 50
 
@@ -30,6 +30,7 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 * first sample at ss_cold stopped at 276.4 ns.
 .option klu reltol=1e-3 vntol=1e-6 abstol=1e-12
 .save v(vdd) v(en) v(xdut.biasok) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
++ v(outap) v(outan) v(outbp) v(outbn)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
 + v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)
@@ -43,15 +44,15 @@ run
 let half = vecmax(v(vdd))/2
 
 * run to DONE, then to the last output that the script reads
-* The script reads two input periods of 20 outputs from the second period after DONE, so its last output is that of
-* period ceil(DONE/5 ns) + 40, held 2.5 ns into the next period at 5 ns ceil(DONE/5 ns) + 207.5 ns. DONE's crossing
+* The script reads two patterns of 10 outputs from the second period after DONE, so its last output is that of
+* period ceil(DONE/5 ns) + 20, held 2.5 ns into the next period at 5 ns ceil(DONE/5 ns) + 107.5 ns. DONE's crossing
 * is interpolated between the points around it as the script takes it, so the record ends no later than needed.
 delete all
 stop when v(done) > $&half
 resume
 let stopped = length(time) - 1
 let crossed = time[stopped-1] + (half - v(done)[stopped-1])*(time[stopped] - time[stopped-1])/(v(done)[stopped] - v(done)[stopped-1])
-let tail = 5n*ceil(crossed/5n) + 207.5n
+let tail = 5n*ceil(crossed/5n) + 107.5n
 delete all
 stop when time > $&tail
 resume
@@ -61,6 +62,7 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata spur.dat v(vdd) v(en) v(xdut.biasok) v(adcap) v(adcan) v(adcbp) v(adcbn) v(xdut.cal) v(done)
++ v(outap) v(outan) v(outbp) v(outbn)
 + v(xdut.trima5) v(xdut.trima4) v(xdut.trima3) v(xdut.trima2) v(xdut.trima1) v(xdut.trima0)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0)
 + v(xdut.xcore.vtrh) v(xdut.xcore.vtrl) v(xdut.xcore.vocm)

@@ -1,13 +1,15 @@
 bias and reference start-up under the core's own loads
 
-* Three runs from rest: a 10 ns supply ramp with EN high, release from power-down
-* 20 ns after a 10 ns ramp, and a 300 ns supply ramp with EN high.
-.param tramp=10n enramp=1 ten=11n
+* Four runs from rest: a 10 ns supply ramp with EN high, release from power-down
+* 20 ns after a 10 ns ramp, a 300 ns supply ramp with EN high, and a 10 ns ramp
+* with EN high whose EN then falls for exactly 10 ns once the references have settled.
+.param tramp=10n enramp=1 ten=11n tdown=10u
 
 * supply and enable
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
-ven ens 0 pwl(0 0 {tramp} {enramp*vdd} {ten} {enramp*vdd} {ten+50p} {vdd})
+ven ens 0 pwl(0 0 {tramp} {enramp*vdd} {ten} {enramp*vdd} {ten+50p} {vdd}
++ {tdown} {vdd} {tdown+50p} 0 {tdown+10n} 0 {tdown+10n+50p} {vdd})
 ren ens en 1k
 
 * clock, ping-pong and pointer, 1 kOhm and 50 ps edges, swinging with the supply as the link's own would
@@ -115,7 +117,7 @@ set wr_vecnames
 set wr_singlescale
 
 * supply ramp with EN high
-tran 50p 260n 0 0.5n uic
+tran 50p 200n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_ramp.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
@@ -123,7 +125,7 @@ wrdata startup_ramp.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.
 alterparam enramp=0
 alterparam ten=30n
 reset
-tran 50p 290n 0 0.5n uic
+tran 50p 220n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_enable.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 
@@ -135,5 +137,14 @@ reset
 tran 50p 420n 0 0.5n uic
 linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 wrdata startup_slow.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+
+* EN low for 10 ns once BIASOK is high after a fast ramp
+alterparam tramp=10n
+alterparam ten=11n
+alterparam tdown=115n
+reset
+tran 50p 290n 0 0.5n uic
+linearize v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
+wrdata startup_pulse.dat v(vdd) v(en) v(biasok) v(xdut.vcmi) v(xdut.vcms) v(xdut.vocm) v(xdut.vtrh) v(xdut.vtrl) i(vnbias) i(vpbias)
 .endc
 .end

@@ -1,6 +1,8 @@
 """Known answers of the model's equations and its fit"""
 
 import math
+import shutil
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -94,7 +96,8 @@ def test_search_ends_at_the_largest_code_below_the_threshold(offsets, codes):
     assert found[:2] == codes
     residual = model.residual_offsets(params, model.nominal_draw(params), found[:2])
     assert np.all(np.abs(residual) <= model.trim_lsb(params))
-    assert 80 <= found[2] <= 97
+    # PP high at release puts the first decision at edge 12 and READY at edge 57
+    assert found[2] == 61.5
 
 
 def test_search_follows_either_phase_at_release():
@@ -102,6 +105,23 @@ def test_search_follows_either_phase_at_release():
     first = model.calibrate(params, model.nominal_draw(params), noise=False, first_pp=1)
     second = model.calibrate(params, model.nominal_draw(params), noise=False, first_pp=0)
     assert first[:2] == second[:2] == (34, 28)
+    assert (first[2], second[2]) == (61.5, 60.5)
+
+
+def test_trim_moves_only_in_the_searched_otas_reset():
+    params = ideal(offset_v=[-0.010, 0.010])
+    for first_pp in (1, 0):
+        trace = []
+        model.calibrate(params, model.nominal_draw(params), noise=False, first_pp=first_pp, trace=trace)
+        for cycle in range(1, len(trace)):
+            pp = (first_pp + cycle) % 2
+            if trace[cycle][0] != trace[cycle - 1][0]:
+                assert pp == 1, f"code A changed for period {cycle}, which OTA A does not amplify"
+            if trace[cycle][1] != trace[cycle - 1][1]:
+                assert pp == 0, f"code B changed for period {cycle}, which OTA B does not amplify"
+        changes = [cycle for cycle in range(1, len(trace)) if trace[cycle] != trace[cycle - 1]]
+        assert len(changes) == 12
+        assert changes[1] - changes[0] == 2
 
 
 def test_comparator_offset_is_common_to_both_otas():
@@ -111,6 +131,84 @@ def test_comparator_offset_is_common_to_both_otas():
     residual = model.residual_offsets(params, sample, codes[:2])
     assert abs(residual[0] - residual[1]) <= model.trim_lsb(params)
     assert residual.mean() == pytest.approx(0.0066, abs=model.trim_lsb(params))
+    opposite = replace(params, comparator_offset_v=-0.0066)
+    sample = model.nominal_draw(opposite)
+    codes = model.calibrate(opposite, sample, noise=False)
+    residual = model.residual_offsets(opposite, sample, codes[:2])
+    assert abs(residual[0] - residual[1]) <= model.trim_lsb(params)
+    assert residual.mean() == pytest.approx(-0.0066, abs=model.trim_lsb(params))
+
+
+class ForcedStrobes:
+    """Stands in for the noise source: every third strobe the search can read is forced,
+    alternately high and low, as the trace bench does with +disturb=1."""
+
+    def __init__(self):
+        self.strobes = 0
+
+    def normal(self, mean, sigma):
+        index = self.strobes
+        self.strobes += 1
+        if index % 3 != 1:
+            return 0.0
+        return 10.0 if (index // 3) % 2 == 0 else -10.0
+
+
+@pytest.fixture(scope="module")
+def trace_bench(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is needed to run the calibration logic"
+    binary = tmp_path_factory.mktemp("cal_sar") / "trace.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "cal_sar_trace.sv"),
+                            str(ROOT / "rtl" / "cal_sar.sv")], capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stderr
+    return binary
+
+
+def run_trace_bench(binary, offsets_uv, first_pp, disturb):
+    """Codes of every period, the DONE time in cycles from release and the final codes, from Icarus."""
+    run = subprocess.run(["vvp", "-n", str(binary), f"+offset_a={offsets_uv[0]}", f"+offset_b={offsets_uv[1]}",
+                          f"+first_pp={first_pp}", f"+disturb={disturb}"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = [line.split() for line in run.stdout.splitlines()]
+    assert ["release", "pp", str(first_pp)] in lines, run.stdout
+    trace = [(int(fields[2]), int(fields[3])) for fields in lines if fields and fields[0] == "cycle"]
+    assert [int(fields[1]) for fields in lines if fields and fields[0] == "cycle"] == list(range(len(trace)))
+    done = [float(fields[1]) for fields in lines if fields and fields[0] == "done"]
+    codes = [(int(fields[1]), int(fields[2])) for fields in lines if fields and fields[0] == "codes"]
+    assert len(done) == 1 and len(codes) == 1, run.stdout
+    return trace, done[0], codes[0]
+
+
+@pytest.mark.parametrize("first_pp", [1, 0])
+@pytest.mark.parametrize("offsets_uv, codes", [
+    ((12000, -23000), (27, 38)),
+    ((-47300, 3100), (46, 30)),
+    ((-1562, -1563), (31, 32)),
+    ((120000, -120000), (0, 63)),
+    ((-96000, 97000), (62, 0)),
+    ((12000, -23000), None),
+    ((-1562, 3100), None),
+])
+def test_search_follows_the_logic_cycle_by_cycle(trace_bench, offsets_uv, codes, first_pp):
+    disturb = int(codes is None)
+    bench_trace, bench_done, bench_codes = run_trace_bench(trace_bench, offsets_uv, first_pp, disturb)
+    print(f"offsets {offsets_uv} uV, PP {first_pp} at release: Icarus {bench_codes} at {bench_done} cycles")
+
+    params = ideal(offset_v=[offset * 1e-6 for offset in offsets_uv])
+    trace = []
+    found = model.calibrate(params, model.nominal_draw(params), rng=ForcedStrobes() if disturb else None,
+                            noise=bool(disturb), first_pp=first_pp, trace=trace)
+    print(f"  model {found[:2]} at {found[2]} cycles")
+
+    assert len(trace) == len(bench_trace)
+    for cycle, (ours, theirs) in enumerate(zip(trace, bench_trace)):
+        assert ours == theirs, f"period {cycle}: model {ours}, logic {theirs}"
+    assert found[:2] == bench_codes
+    assert found[2] == pytest.approx(bench_done, abs=0.01)
+    assert found[2] == (61.5 if first_pp else 60.5)
+    if codes is not None:
+        assert bench_codes == codes
 
 
 def test_spectrum_of_a_cubic_follower():

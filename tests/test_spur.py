@@ -10,29 +10,32 @@ from weights import MeasurementError
 
 T = spur.PERIOD_NS * 1e-9
 CAL_PERIOD = 11
+A_FIRST = CAL_PERIOD + spur.WAIT_PERIODS     # OTA A's first reset period with a trial code
+CHANGE_NS = 2.8
 EN_NS, BIASOK_NS = 17.35, 47.35
 COLUMN = {name: index for index, name in enumerate(spur.COLUMNS)}
 
 
 def trials(offset, step, first):
-    """Trial codes of an ideal search from the given reset period on, as the logic spaces them.
+    """Trial codes of an ideal search from the given reset period on, as (period, code) in the logic's spacing.
 
-    A code is held for 4 periods, and for 8 at the last two bits, whose decisions take three strobes."""
+    A decision takes 2 periods, and 6 at the last two bits, whose decisions take three strobes. The last entry
+    is the final code, in the period of the last decision, whether or not it differs from the last trial."""
     code, path, period = 32, [], first
     for bit in range(5, -1, -1):
         path.append((period, code))
-        period += 8 if bit <= 1 else 4
+        period += 6 if bit <= 1 else 2
         if offset + step * (code - 32) > 0:
             code &= ~(1 << bit)
         if bit:
             code |= 1 << (bit - 1)
-    if code != path[-1][1]:
-        path.append((period, code))
+    path.append((period, code))
     return path
 
 
-def code_at(path, period):
-    return [code for start, code in path if start <= period][-1] if period >= path[0][0] else 32
+def code_at(path, time):
+    """Code at a time, with each new code reaching the trims 2.8 ns into its period, in the low half of LCLK."""
+    return [code for period, code in path if period * T + CHANGE_NS * 1e-9 <= time][-1] if path else 32
 
 
 def edge(at, time, vdd):
@@ -41,36 +44,38 @@ def edge(at, time, vdd):
 
 
 def last_read(done_ns):
-    """Last period of the two input periods that the script reads after DONE."""
-    return int(np.ceil(done_ns / spur.PERIOD_NS)) + 2 * spur.RECORD
+    """Last period of the two patterns that the script reads after DONE."""
+    return int(np.ceil(done_ns / spur.PERIOD_NS)) + spur.COMPARED * spur.RECORD
 
 
 def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, amplitude=0.2, done_ns=600.0,
            periods=None, vdd=1.2, step_a=0.0031, step_b=0.0035, vtrh=0.7, vtrl=0.59, vocm=0.45, dip=None, slots=None,
-           signal_ns=None, late=()):
-    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a signal at fs/20 from signal_ns.
+           signal_ns=None, late=(), common=((0.0, 0.0), (0.0, 0.0))):
+    """Held ADC samples of two OTAs through a wake: wait, search, refill, then a signal at fs/5 from signal_ns.
 
     The offsets hold during the wait and the search, the residuals after the search, and slots adds an offset of
     its own to each slot phase during the search. A dip (start, stop, depth in V) pulls VTRL and VOCM down over
-    those periods, and late holds (period, deviation in V) added to single outputs. The signal's phases lie half a
-    step off its zeros, so every phase leaves the band around the offsets. The signal starts at DONE
-    unless signal_ns is given, and the record ends at the last output that the script reads unless periods is
-    given. The supply ramps up first with DONE and CAL at half of it, as an undefined logic output does."""
+    those periods, and late holds (period, deviation in V) added to single outputs. common gives each OTA's output
+    common mode against VOCM before and after the middle of its search. The signal's phases lie off its zeros, so
+    every phase leaves the band around the offsets. The signal starts at DONE unless signal_ns is given, and the
+    record ends at the last output that the script reads unless periods is given. The supply ramps up first with
+    DONE and CAL at half of it, as an undefined logic output does."""
     residual_a = offset_a if residual_a is None else residual_a
     residual_b = offset_b if residual_b is None else residual_b
     signal_ns = done_ns if signal_ns is None else signal_ns
     periods = periods or last_read(done_ns) + 1
-    path_a = trials(offset_a, step_a, CAL_PERIOD + spur.WAIT_PERIODS + 2)
-    path_b = trials(offset_b, step_b, CAL_PERIOD + spur.WAIT_PERIODS + 45)
-    cal_fall = (CAL_PERIOD + spur.WAIT_PERIODS + 90) * T + 2.6e-9
-    rows = [(time * 1e-9, vdd * time / 4, 0, vdd * time / 8) + (0,) * 4 + (vdd * time / 8,) * 2 + (0,) * 12
-            + (vtrh, vtrl, vocm) for time in (0.0, 1.0, 2.0, 3.0)]
+    path_a = [(-1, 32)] + trials(offset_a, step_a, A_FIRST - 2)[1:]
+    path_b = [(-1, 32)] + trials(offset_b, step_b, path_a[-1][0] + 3)[1:]
+    cal_fall = (path_b[-1][0] + 1) * T + 2.5e-9
+    middle = ((A_FIRST + 10) * T, (path_a[-1][0] + 13) * T)
+    rows = [(time * 1e-9, vdd * time / 4, 0, vdd * time / 8) + (0,) * 4 + (vdd * time / 8,) * 2 + (0.45,) * 4
+            + (0,) * 12 + (vtrh, vtrl, vocm) for time in (0.0, 1.0, 2.0, 3.0)]
     for period in range(periods):
         time = (period + 1) * T + spur.HOLD_NS * 1e-9
-        code_a, code_b = code_at(path_a, period), code_at(path_b, period)
-        if time < cal_fall:
+        codes = (code_at(path_a, period * T), code_at(path_b, period * T))
+        if period * T < cal_fall:
             slot = slots[period % 5] if slots and period > CAL_PERIOD + spur.WAIT_PERIODS else 0.0
-            offsets = (offset_a + step_a * (code_a - 32) + slot, offset_b + step_b * (code_b - 32) + slot)
+            offsets = (offset_a + step_a * (codes[0] - 32) + slot, offset_b + step_b * (codes[1] - 32) + slot)
         else:
             offsets = (residual_a, residual_b)
         signal = amplitude * np.cos(np.pi * spur.SIGNAL_BIN * (2 * period + 1) / spur.RECORD) if time > signal_ns * 1e-9 else 0.0
@@ -78,12 +83,14 @@ def record(offset_a=0.004, offset_b=-0.006, residual_a=None, residual_b=None, am
         a = y if period % 2 == 0 else 0.1
         b = y if period % 2 else -0.1
         low = dip[2] if dip and dip[0] <= period < dip[1] else 0.0
-        bits = [vdd * ((code >> bit) & 1) for code in (code_a, code_b) for bit in range(5, -1, -1)]
         for shift in (-1e-9, 0.0, 1e-9):
             at = time + shift
+            cm_a, cm_b = (vocm - low + levels[at >= bound] for levels, bound in zip(common, middle))
+            bits = [vdd * ((code_at(path, at) >> bit) & 1) for path in (path_a, path_b) for bit in range(5, -1, -1)]
             cal = vdd * ((CAL_PERIOD + 0.5) * T < at < cal_fall)
             rows.append((at, vdd, edge(at, EN_NS * 1e-9, vdd), edge(at, BIASOK_NS * 1e-9, vdd),
-                         0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2, cal, edge(at, done_ns * 1e-9, vdd))
+                         0.45 + a / 2, 0.45 - a / 2, 0.45 + b / 2, 0.45 - b / 2, cal, edge(at, done_ns * 1e-9, vdd),
+                         cm_a + a / 2, cm_a - a / 2, cm_b + b / 2, cm_b - b / 2)
                         + tuple(bits) + (vtrh, vtrl - low, vocm - low))
     return Record(np.array(rows), spur.COLUMNS)
 
@@ -114,13 +121,14 @@ def test_offsets_in_both_orders(a, b):
 
 @pytest.mark.parametrize("done_ns", [902.6, 1013.7])
 def test_window_follows_done(done_ns):
-    # Mark the outputs just outside the tone's 20, so a window off by one period moves the tone by dBs
+    # Mark the outputs just outside the window and just ahead of the tone's pattern, so a window off by one
+    # period moves the tone by dBs
     table = record(residual_a=0.003, residual_b=-0.001, done_ns=done_ns)
     first, last = spur.window(table)
     assert first == int(np.ceil(done_ns / spur.PERIOD_NS)) + 1
     assert last == first + 2 * spur.RECORD - 1 == spur.last_period(table)
     rows = table.table.copy()
-    for period in (first - 1, first + spur.RECORD):
+    for period in (first - 1, last - spur.RECORD):
         held = ((period + 1) * spur.PERIOD_NS + spur.HOLD_NS) * 1e-9
         near = np.abs(rows[:, 0] - held) < 1.5e-9
         pair = ("v(adcap)", "v(adcan)") if period % 2 == 0 else ("v(adcbp)", "v(adcbn)")
@@ -180,7 +188,7 @@ def test_a_search_cut_short_fails():
     table = record(done_ns=902.6)
     rows = table.table
     bits = slice(COLUMN["v(xdut.trima5)"], COLUMN["v(xdut.trima0)"] + 1)
-    late = rows[:, 0] > (CAL_PERIOD + spur.WAIT_PERIODS + 20) * T
+    late = rows[:, 0] > (CAL_PERIOD + spur.WAIT_PERIODS + 8) * T
     rows[late, bits] = rows[np.nonzero(late)[0][0] - 1, bits]
     with pytest.raises(MeasurementError):
         spur.steps(table)
@@ -190,7 +198,7 @@ def test_references_over_the_search_only():
     # A deeper dip before the end of the wait is left out; the one inside the search is seen.
     table = record(done_ns=902.6, dip=(CAL_PERIOD + spur.WAIT_PERIODS + 20, CAL_PERIOD + spur.WAIT_PERIODS + 30, 0.01))
     rows = table.table
-    early = (rows[:, 0] > (CAL_PERIOD + 5) * T) & (rows[:, 0] < (CAL_PERIOD + 15) * T)
+    early = (rows[:, 0] > (CAL_PERIOD + 2) * T) & (rows[:, 0] < (CAL_PERIOD + 9) * T)
     rows[early, -2] -= 0.05
     rows[early, -1] -= 0.05
     span_min, span_max, common_min, common_max = spur.references(table)
@@ -226,6 +234,8 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "step_b_mv = 3.5" in out
     assert "trim_span_min_mv = 110" in out
     assert "vocm_max_v = 0.45" in out
+    assert "cm_vocm_mv = 0\n" in out
+    assert "cm_error_mv = 0\n" in out
     assert "biasok_ns = 30\n" in out
     assert "done_ns = 885.25" in out
     assert "ready_ns = 887.65" in out
@@ -302,3 +312,21 @@ def test_deck_follows_the_window():
     assert float(tail[0]) == (spur.COMPARED * spur.RECORD + 1) * spur.PERIOD_NS + spur.HOLD_NS
     for frequency in frequencies:
         assert 1e3 / float(frequency) == spur.RECORD * spur.PERIOD_NS / spur.SIGNAL_BIN
+
+
+@pytest.mark.parametrize("common", [((0.003, 0.0005), (0.0002, 0.0002)), ((0.0002, 0.0002), (0.003, 0.0005))])
+def test_common_mode_at_the_first_decision_in_both_orders(common):
+    against_vocm, drift = spur.common_mode(record(done_ns=902.6, common=common))
+    assert against_vocm == pytest.approx(0.003, abs=1e-9)
+    assert drift == pytest.approx(0.0025, abs=1e-9)
+
+
+def test_common_mode_drift_scales_and_keeps_its_sign():
+    assert spur.common_mode(record(done_ns=902.6, common=((-0.006, -0.0005), (0.0, 0.0))))[1] == pytest.approx(-0.0055, abs=1e-9)
+
+
+def test_common_mode_needs_a_search():
+    table = record(done_ns=902.6)
+    table.table[:, COLUMN["v(xdut.trimb5)"]:COLUMN["v(xdut.trimb0)"] + 1] = table.table[0, COLUMN["v(xdut.trimb5)"]]
+    with pytest.raises(MeasurementError):
+        spur.common_mode(table)

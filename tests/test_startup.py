@@ -1,18 +1,27 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import startup
 
+CASE_FILES = Path(__file__).resolve().parent / "cases"
+
 SUPPLY = 1.2
 FINALS = {"vcmi": 0.2, "vcms": 0.35, "vocm": 0.45, "vtrh": 0.375, "vtrl": 0.25}
 TAU = {"vcmi": 10e-9, "vcms": 12e-9, "vocm": 20e-9, "vtrh": 35e-9, "vtrl": 30e-9}
+PULSE = 120e-9                  # EN starts to fall, 50 ps edges
+BACK = PULSE + 10.025e-9        # EN's return through half the supply
+FIRST_BIASOK = 60e-9
 
 
 def record(case="ramp", end=330e-9, ramp=10e-9, enable=30e-9, biasok=150e-9, current_tau=25e-9,
-           tau=None, ripple=0.0, early_biasok=False, ramp_glitch=False):
+           tau=None, ripple=0.0, early_biasok=False, ramp_glitch=False, biasok_fall=None):
     """Start-up record of first-order references after the start, with a clock ripple that is zero at sampling.
 
-    Each step lands exactly on its final value after 8 time constants, so the bench's final value is exact.
+    Each step lands exactly on its final value after 8 time constants, so the bench's final value is exact. In the
+    pulse case EN is low from PULSE for 10 ns, BIASOK rises at FIRST_BIASOK, falls at biasok_fall (never if None)
+    and rises again at biasok, each edge 1 ns long, and the references and currents start from zero at EN's return.
     """
     tau = dict(TAU, **(tau or {}))
     time = np.arange(0, end + 1e-15, 50e-12)
@@ -20,10 +29,17 @@ def record(case="ramp", end=330e-9, ramp=10e-9, enable=30e-9, biasok=150e-9, cur
     if case == "enable":
         start = enable
         en = SUPPLY * np.clip((time - enable) / 50e-12 + 0.5, 0, 1)
+    elif case == "pulse":
+        start = BACK
+        en = supply * (1 - edge(time, PULSE, 50e-12) + edge(time, PULSE + 10e-9, 50e-12))
     else:
         start = supply_up(ramp)
         en = supply.copy()
-    ok = SUPPLY * np.clip((time - biasok) / 1e-9, 0, 1)
+    ok = SUPPLY * edge(time, biasok, 1e-9)
+    if case == "pulse":
+        ok = SUPPLY * edge(time, FIRST_BIASOK, 1e-9)
+        if biasok_fall is not None:
+            ok += SUPPLY * (edge(time, biasok, 1e-9) - edge(time, biasok_fall, 1e-9))
     if early_biasok:
         ok[(time > 12e-9) & (time < 15e-9)] = SUPPLY
     if ramp_glitch:
@@ -41,6 +57,10 @@ def record(case="ramp", end=330e-9, ramp=10e-9, enable=30e-9, biasok=150e-9, cur
 
 def approach(after, tau):
     return np.where(after < 8 * tau, np.exp(-after / tau), 0.0)
+
+
+def edge(time, at, width):
+    return np.clip((time - at) / width, 0, 1)
 
 
 def supply_up(ramp):
@@ -131,28 +151,38 @@ def test_missing_biasok_and_en_fail():
         startup.figures(rec, "enable")
 
 
-@pytest.mark.parametrize("slow_case", ["ramp", "slow"])
+def pulse_record(fall=PULSE + 1.5e-9, again=BACK + 90e-9, **options):
+    """Pulse run whose BIASOK starts to fall and to rise again at the given instants."""
+    return record(case="pulse", end=480e-9, biasok=again, biasok_fall=fall, **options)[0]
+
+
+def case_record(case, **options):
+    """A clean run of one case, long enough for the slowest reference to settle."""
+    if case == "slow":
+        return record(case=case, end=1320e-9, ramp=1e-6, biasok=1150e-9, **options)[0]
+    if case == "pulse":
+        return pulse_record(**options)
+    return record(case=case, end=350e-9, biasok=180e-9 if case == "enable" else 160e-9, **options)[0]
+
+
+@pytest.mark.parametrize("slow_case", ["ramp", "slow", "pulse"])
 def test_worst_case_sets_the_row_in_either_order(tmp_path, capsys, slow_case):
     print(f"slowest current in the {slow_case} run")
     for case in startup.CASES:
-        end, ramp = (1320e-9, 1e-6) if case == "slow" else (350e-9, 10e-9)
-        current_tau = 35e-9 if case == slow_case else 20e-9
-        rec, _ = record(case=case, end=end, ramp=ramp, biasok=ramp + 150e-9 if case != "enable" else 180e-9,
-                        current_tau=current_tau)
-        write(tmp_path / f"startup_{case}.dat", rec)
+        write(tmp_path / f"startup_{case}.dat", case_record(case, current_tau=35e-9 if case == slow_case else 20e-9))
     assert startup.main(["startup.py", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    start = supply_up(1e-6 if slow_case == "slow" else 10e-9)
+    start = {"ramp": supply_up(10e-9), "slow": supply_up(1e-6), "pulse": BACK}[slow_case]
     assert float(printed["settle_ns"]) == pytest.approx(1e9 * expected_settling(start, 35e-9), rel=1e-3)
-    starts = (supply_up(10e-9), 30e-9, supply_up(1e-6))
+    starts = (supply_up(10e-9), 30e-9, supply_up(1e-6), BACK)
     worst = max(expected_settling(start, 35e-9) for start in starts)
     assert float(printed["reference_ns"]) == pytest.approx(1e9 * worst, rel=1e-3)
 
 
-@pytest.mark.parametrize("late_case", ["ramp", "enable"])
+@pytest.mark.parametrize("late_case", ["ramp", "enable", "pulse"])
 def test_reference_error_at_biasok_takes_the_worst_fast_case(tmp_path, capsys, late_case):
     print(f"VTRH at 2 % short of its final value at BIASOK in the {late_case} run")
-    starts = {"ramp": supply_up(10e-9), "enable": 30e-9}
+    starts = {"ramp": supply_up(10e-9), "enable": 30e-9, "pulse": BACK}
     for case in startup.CASES:
         if case == "slow":
             # BIASOK high long before the slow supply is up must not set the figure
@@ -162,7 +192,9 @@ def test_reference_error_at_biasok_takes_the_worst_fast_case(tmp_path, capsys, l
             used = np.round((starts[case] + TAU["vtrh"] * np.log(1 / 0.02) + 50e-12) / 5e-9) * 5e-9 - 50e-12
             early = used - 1.5e-9
             late = starts[case] + 8.5 * TAU["vtrh"]
-            rec, _ = record(case=case, end=350e-9, biasok=early if case == late_case else late)
+            end = 480e-9 if case == "pulse" else 350e-9
+            rec, _ = record(case=case, end=end, biasok=early if case == late_case else late,
+                            biasok_fall=PULSE + 1.5e-9)
             if case == late_case:
                 expected = 100 * approach(used - starts[case], TAU["vtrh"])
         write(tmp_path / f"startup_{case}.dat", rec)
@@ -180,4 +212,75 @@ def test_missing_and_garbled_records_fail(tmp_path):
     text = (tmp_path / "startup_enable.dat").read_text().split("\n")
     text[50] = text[50].replace("e-", "x-", 1)
     (tmp_path / "startup_enable.dat").write_text("\n".join(text))
+    assert startup.main(["startup.py", str(tmp_path)]) == 1
+
+
+def test_pulse_known_answer():
+    print("BIASOK falls 2 ns into a 10 ns EN-low pulse and rises again 90.5 ns after EN returns")
+    found = startup.figures(case_record("pulse"), "pulse")
+    assert found["en_low_ns"] == pytest.approx(10.0, abs=1e-6)
+    assert found["biasok_low_ns"] == pytest.approx(8.025, abs=1e-6)
+    assert found["failures"] == 0
+    assert found["biasok_ns"] == pytest.approx(90.5, abs=1e-6)
+    rise = BACK + 90.5e-9
+    used = np.ceil((rise + 50e-12) / 5e-9) * 5e-9 - 50e-12
+    for name in startup.REFERENCES:
+        assert found[f"{name}_ns"] == pytest.approx(1e9 * expected_settling(BACK, TAU[name]), abs=1e-6)
+        error = -FINALS[name] * approach(used - BACK, TAU[name])
+        assert found[f"{name}_error_mv"] == pytest.approx(1e3 * error, rel=1e-6, abs=1e-9)
+    assert found["current_ns"] == pytest.approx(1e9 * expected_settling(BACK, 25e-9), abs=1e-6)
+
+
+def test_pulse_low_time_follows_the_fall():
+    print("BIASOK falling 1 ns and 6 ns into the pulse")
+    early = startup.figures(pulse_record(fall=PULSE + 0.5e-9), "pulse")
+    late = startup.figures(pulse_record(fall=PULSE + 5.5e-9), "pulse")
+    assert early["biasok_low_ns"] == pytest.approx(9.025, abs=1e-6)
+    assert late["biasok_low_ns"] == pytest.approx(4.025, abs=1e-6)
+
+
+def test_biasok_high_through_the_pulse_fails(tmp_path, capsys):
+    print("BIASOK stays high through the pulse, so the logic leaves reset as EN returns")
+    for case in ("ramp", "enable", "slow"):
+        write(tmp_path / f"startup_{case}.dat", case_record(case))
+    write(tmp_path / "startup_pulse.dat", pulse_record(fall=None))
+    assert startup.main(["startup.py", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["pulse_failures"] == "1"
+    assert float(printed["pulse_biasok_low_ns"]) == 0
+    assert float(printed["pulse_biasok_ns"]) == 0
+    # read at the first clock edge after EN's return, 4.9 ns into VTRH's restart
+    used = np.ceil((BACK + 50e-12) / 5e-9) * 5e-9 - 50e-12
+    assert float(printed["reference_error_pct"]) == pytest.approx(100 * approach(used - BACK, TAU["vtrh"]), rel=1e-3)
+
+
+def test_biasok_falling_after_the_pulse_fails():
+    print("BIASOK falls 2 ns after EN returns")
+    found = startup.figures(pulse_record(fall=BACK + 1.5e-9), "pulse")
+    assert found["failures"] == 1
+    assert found["biasok_low_ns"] == 0
+    assert found["biasok_ns"] == 0
+
+
+def test_broken_pulse_records_fail():
+    print("no EN pulse, BIASOK low when EN falls, no rise after the pulse")
+    rec = case_record("pulse")
+    rec.table[:, startup.COLUMNS.index("v(en)")] = rec["v(vdd)"]
+    with pytest.raises(startup.MeasurementError):
+        startup.figures(rec, "pulse")
+    rec = pulse_record()
+    rec.table[:, startup.COLUMNS.index("v(biasok)")] = 0
+    with pytest.raises(startup.MeasurementError):
+        startup.figures(rec, "pulse")
+    with pytest.raises(startup.MeasurementError):
+        startup.figures(pulse_record(again=500e-9), "pulse")
+
+
+@pytest.mark.parametrize("name", ["startup_pulse_garbled.dat", "startup_pulse_truncated.dat", None])
+def test_missing_and_garbled_pulse_records_fail(tmp_path, name):
+    print(f"pulse record {name or 'missing'}")
+    for case in ("ramp", "enable", "slow"):
+        write(tmp_path / f"startup_{case}.dat", case_record(case))
+    if name is not None:
+        (tmp_path / "startup_pulse.dat").write_text((CASE_FILES / name).read_text())
     assert startup.main(["startup.py", str(tmp_path)]) == 1

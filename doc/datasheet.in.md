@@ -25,7 +25,7 @@ to the link's ADC, with a 5-bit sign-magnitude code on each tap. It runs from on
 
 A period starts on the rising edge of CLK. In period n, slot n mod 5 acquires the follower output on the bit lines that its tap codes select, one unit of each other slot is read into the OTA that PP selects, and the other OTA resets with its outputs shorted. A sample taken in period m appears in y[m+1] to y[m+4] through taps 0 to 3, so the tap coefficients rotate with the slots and every stored charge is read once. OTA A's output is valid at the end of periods with PP high, OTA B's at the end of periods with PP low.
 
-After EN rises, the bias starts, BIASOK rises, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM, so the delay line fills with zero input. After 24 cycles the logic searches OTA A's and then OTA B's trim code, MSB first, one decision every 4 cycles and a majority of three strobes for the last two bits. CAL falls after the second search and DONE rises 6 cycles later, once the delay line holds only samples taken after CAL. The trims reset to mid-code (32) at every release.
+After EN rises, the bias starts, BIASOK rises once every reference has settled, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM, so the delay line fills with zero input. After 12 cycles, once the summers' output common mode has settled, the logic searches OTA A's and then OTA B's trim code, MSB first. The comparator decides on a copy of the searched OTA's output sampled at the strobe, COMP is taken on the falling edge of the gated clock, and the next trial code reaches the trim array in the same low phase, inside that OTA's reset period. A decision therefore takes 2 cycles, and the last two bits take the majority of three strobes. Two results are skipped as SEL moves to OTA B, while that OTA's output common mode recovers from the comparator's joining. CAL falls after the second search and DONE rises 6 cycles later, once the delay line holds only samples taken after CAL, 61 to 64 cycles after BIASOK. The trims reset to mid-code (32) at every release. EN must stay low for at least 10 ns to restart the wake.
 
 ## Gain
 
