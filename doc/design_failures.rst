@@ -137,9 +137,9 @@ Model fault run one corner at a time
 ------------------------------------
 In the first CI run with the model bench, its seven block runs took 14 to 15 minutes a corner one after the other. signoff runs a planted fault's row one corner after the other, so the fault on the tap units kept CI busy for about 40 minutes on one core after the other checks had ended, and the whole `.ci/run` took about 110 minutes on 8 cores. The bench now runs its block runs three at a time, each ngspice run with one thread in a folder of its own, which gave the same figures at tt in 6.4 minutes.
 
-Spur after calibration at ss_cold on new mismatch draws (open)
---------------------------------------------------------------
-Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures.
+Spur after calibration at ss_cold on new mismatch draws
+-------------------------------------------------------
+Once every bench simulated the merged extraction, the fs/2 tone after calibration read -33.4 dBc on the first mismatch sample at ss_cold and -39.8 dBc on the third, against -38 dBc, where the per-finger extraction had given -51.1 dBc at worst. The merged netlist holds fewer devices, so the fixed seed draws a different mismatch for every device, and these are new samples rather than the old ones moved. On the first sample OTA A ends at code 32, 5.75 mV below zero of held output, because the comparator judged code 33 (2.2 mV below zero) high, while OTA B ends at code 29, 2.85 mV above zero, because it judged code 30 (6.1 mV above zero) high and code 29 low. The comparator's threshold therefore lay at least 5 mV apart for the two OTAs, where the plan has it common to both. At ss_cold the comparator takes about 1.7 ns to decide, while the searched OTA's AMP falls 23 to 30 ps after STROBE and its output collapses into reset, so each decision can depend on how that OTA's output collapses (design review R15). That is the likely cause, and it was not isolated in a separate run. The fix, a copy of the output sampled at the strobe on which the comparator decides, is not built, and spur_cal stays in signoff/pending with these figures. The sampled comparator removed it (see Comparator judging the collapsing output): the same three samples at ss_cold read -42.7, -48.0 and -49.4 dBc.
 
 CI over its CPU budget (open)
 -----------------------------

@@ -226,13 +226,13 @@ A review of the circuit with its corners closed and its summing core drawn found
    * - R14
      - BIASOK stays high through a 10 ns EN-low pulse at ss_cold while the bias current falls to zero and VOCM to 0.158 V, and the logic leaves reset while the references recover.
      - moderate
-     - Not built yet: BIASOK falls within the shortest EN-low time that the datasheet states, with that pulse as a case of startup.
-     - Pending, key biasok_en_pulse.
+     - BIASOK is the NOR of the core-current detector and an rppd and MIM delay that a 2 um NMOS empties within 4 ns of EN's fall, so it falls inside the datasheet's shortest EN-low time of 10 ns and its delay restarts.
+     - startup's fourth case, a 10 ns EN-low pulse after a fast ramp: BIASOK is low for 9.2 to 9.6 ns of it (row biasok_pulse), and every reference is within 1 % at its re-rise (row biasok_references).
    * - R15
      - The comparator decides while its input collapses: AMP falls 23 to 30 ps after STROBE and the held output moves from 199 to 142 mV within the 1.7 ns decision at ss_cold, while tb/comparator.sp holds its input steady.
      - moderate
-     - Not built yet: the comparator decides on a copy sampled at the strobe.
-     - Pending, key comparator_sampled_input, with the rows phasegen_fall_first and phasegen_top_lead_max, and spur_cal at ss_cold on the merged extraction's mismatch draws.
+     - The comparator decides on a copy sampled at the strobe (item 20), and tb/comparator.sp drives it from the two summers.
+     - comparator and spur_cal, as item 20; open: phasegen_hold_first and phasegen_fall_first, phasegen_top_lead_max as before.
    * - R16
      - The benches' ADC switch is described as 0.5 kOhm at ss_cold, but it is 0.39 kOhm at 0.405 V, 1.95 kOhm at 0.50 V and 9.3 kOhm at 0.55 V, and its charge injection leaves the held sample 2.8 % above the OTA output.
      - moderate
@@ -276,18 +276,18 @@ The plan's calibration was shortened so that the wake takes at most 450 ns at ev
    * - 19
      - The wake budget did not add up: 150 ns to BIASOK and 2 + 8 + 40 + 6 cycles is 430 ns, not 400, before the PP alignment, the changeover from OTA A to OTA B and the first ADC sample after DONE, and a spur run must also hold two input periods after DONE (160 ns at fs/16).
      - serious
-     - @ITEM19FIX@
-     - @ITEM19COVER@
+     - BIASOK rises 59 to 97 ns after EN with every reference within 0.35 % (cells/bias.sch: a PBIAS diode of three devices to slew the tail gates, and an rppd and MIM delay started from EN). The wait is 12 cycles, a search 20, and the changeover 3, so BIASOK to DONE takes 61 to 64 cycles. spur's sine is at fs/5, whose odd period puts no harmonic on fs/2. Each OTA sees every phase of it once in 10 outputs, so the wake rule compares two patterns of 10 outputs, 100 ns after DONE, not the 50 ns that the plan counts.
+     - Row wake_budget (spur.ready_ns at most 450 ns on every sample): 390.5, 410.6 and 380.5 ns worst at tt, ss_cold and ff_hot; rows biasok_delay and biasok_references (startup); the README's CPU table.
    * - 20
      - The shared bus leaves OTA A about 0.35 ns after the strobe while the latch resolves at 1.7 ns at ss_cold, so the bus switch's charge reaches the comparator but not the ADC, and each OTA is nulled to its own injection.
      - serious
-     - @ITEM20FIX@
-     - @ITEM20COVER@
+     - The comparator's NMOS sampling switches conduct only while CAL is high, their OTA is selected and STROBE is low, and open on STROBE's rise onto 152 fF MIM caps a side (270 to 310 fF with the pair's gates), with an equalizer between the pair's reset and tracking and neutralization and common-mode compensation caps (cells/comparator.sch). The switches open 35 to 93 ps after STROBE, still 23 to 82 ps after AMP falls, by which time the output has moved by 0.19 to 1.05 % of its step.
+     - tb/comparator.sp, driven by both summers with the phase generator and the bias cell, counts decisions against the sign of the output at the strobe (row comparator_decisions, none wrong at every corner) and prints the hold instant and tracking error; spur_cal on every sample, -48.9, -42.7 and -44.2 dBc worst at tt, ss_cold and ff_hot, where the direct comparator gave -33.4 dBc at ss_cold. Open: phasegen_hold_first (STROBE ahead of AMP's fall), and comparator_noise, which now counts the held pair's kT/C.
    * - 21
      - With COMP valid 1.7 ns after the strobe and the only LCLK edge inside the OTA's reset at 2.5 ns, COMP must pass a flop, the majority vote and the next-code logic in about 0.7 ns. A late COMP takes the previous strobe's result, and the zero-delay co-simulation cannot show it.
      - serious
      - COMP goes into a bare flop on the falling edge, and the trial code passes latches that are open while LCLK is low (rtl/cal_sar.sv), so it reaches the trim array inside the searched OTA's reset period and a decision takes 2 cycles. The latches' inputs depend only on registers of the rising edge and on the COMP flop, so a trim moves only in its own OTA's reset. flow/constraint.sdc gives COMP the comparator's slowest decision plus 0.2 ns as input delay, and requires the trims at the pins by LCLK's rising edge, since AMP rises 0.39 ns after CLK at ff_hot. The flow's STA carries the latches' borrowed time into their output paths.
-     - @ITEM21COVER@
+     - The flow's rows setup_slack_slow and setup_slack_fast (0.32 and 0.54 ns) and the hold rows; the logic bench counts any trim change outside the low phase of its OTA's reset period, with COMP 1.9 ns after the strobe; cosim_check at every corner.
    * - 22
      - Interleaving the two searches saves nothing: the mux may join an OTA only in that OTA's reset, so strict alternation takes 3 cycles a decision, about 60 cycles for both searches against 41 in turn.
      - moderate
@@ -296,8 +296,8 @@ The plan's calibration was shortened so that the wake takes at most 450 ns at ev
    * - 23
      - With Cr/Cs = 1/4 each exchange leaves 0.8 of the common-mode error, so 10 cycles leave a 100 mV error at 33 mV at the first decision, and a 1.2 % conversion to differential moves the MSB by 0.4 mV.
      - moderate
-     - @ITEM23FIX@
-     - @ITEM23COVER@
+     - Cr/Cs = 1 (22 Cu sense and refresh capacitors a side, 10/20 um switches, cells/cmfb.sch and the redrawn core, sumcore SIGNOFF PASS) and a wait of 12 cycles. Joining the comparator steps an OTA's output common mode by 15 to 25 mV, so two results are skipped after SEL moves.
+     - spur prints each OTA's common mode at its first decision against its last (cm_error_mv): 0.74, 1.05 and 0.74 mV worst at tt, ss_cold and ff_hot. The sample at ss_cold misses the 1 mV by 0.05 mV, and no row holds the figure (pending, key calibration_cm_wait).
 
 Faults that the model finds in the plan
 ---------------------------------------
@@ -326,5 +326,5 @@ The model (model/baytap_model.py) is fitted at each corner from the model bench'
    * - M3
      - The model, whose comparator has one threshold for both OTAs, puts the worst spur of 10,000 draws at ss_cold at -37.1 dBc, while the transistors give -33.4 dBc on one of three samples. The miss therefore comes from a threshold that differs between the two OTAs' decisions, the case of R15, and not from the trim step or the noise.
      - serious
-     - Not built yet: the comparator decides on a copy of the output sampled at the strobe.
-     - `make yield` against spur at ss_cold; pending, keys comparator_sampled_input and spur_cal.
+     - The comparator decides on a copy of the output sampled at the strobe (item 20). spur_cal at ss_cold then reads -42.7 dBc at worst.
+     - `make yield` against spur at ss_cold.
