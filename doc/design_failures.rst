@@ -129,6 +129,10 @@ Latch paths read as zero slack
 ------------------------------
 OpenSTA gives a latch's D pin zero slack whenever its path borrows time inside the open phase, so the flow's worst setup slack read 0.000 ns at the fast corner while every path had margin. flow/sta.tcl now skips latch D pins that borrow inside their window (a negative slack there still counts) and takes the paths from the latches' outputs, which carry the borrowed time. The first route also required the trims 1 ns before the rising edge, like SEL, CAL and DONE, which missed by 0.54 ns at the slow corner. The trim arrays take their code when AMP rises, 0.39 ns after CLK at ff_hot, so the trims are now required at LCLK's rising edge, and the routed block has 0.29 ns of setup slack at the slow corner and 0.53 ns at the fast one.
 
+ADC switch closing while its OTA resets
+---------------------------------------
+The benches closed the ADC's switch 0.3 ns after the CLK edge that starts its OTA's period, and the datasheet said only how strong the switch is and when it opens. At ss_cold the phase generator raises AMP 0.81 ns after that edge, so the switch joined the OTA while it was still in reset. An ADC that holds its previous sample until its switch closes then puts part of that sample on Cf as the reset opens, and the OTA's next output carries a share of its previous one. The datasheet and the README now require the switch to close no earlier than 0.85 ns after that edge, every bench's ADC switch closes there, and the row phasegen_amp_rise_last holds AMP's rise inside it. With the later close, ``signoff sim`` gave tap_error 0.64 %FS at ss_cold (taps) and sumcore's settle_error 0.76 % there, up from 0.64 %, since the held sample now joins the output during the amplify phase.
+
 Calibration yield below 99.9 % (open)
 --------------------------------------
 `make yield` calibrates the fitted model over 10,000 fixed-seed draws at each corner, with the summer's output noise and the comparator's noise on every strobe and the majority of three for the last two decisions. The fs/2 spur after calibration meets -38 dBc on 99.85 % of draws at tt (median -50.1 dBc, worst -35.4), 99.98 % at ss_cold (worst -37.1) and 99.56 % at ff_hot (worst -35.5). Every draw ended inside the trim range. The misses come from decisions near the threshold, where the summer's own output noise of 0.64 to 0.87 mVrms, five times the comparator's, moves a decision by a step. The yield is below the plan's 99.9 % at tt and ff_hot, so the plan's fallback applies: a finer trim segment for the last decisions. It is not built, and signoff/pending lists it as trim_fine_segment.

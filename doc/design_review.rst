@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, a review of the circuit with its corners closed and its summing core drawn added ten more, the error-and-noise model found three faults of the plan, and a review of the faster calibration sequence found five. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
+The plan was reviewed before design by reviewers who had only the specification and the plan. Two more cases came from a second review of the plan, the first transistor-level circuit showed four faults of the plan, a review of their fix added five more, a review of the first circuit's netlists and benches added ten, a review of the circuit with its corners closed and its summing core drawn added ten more, the error-and-noise model found three faults of the plan, a review of the faster calibration sequence found five, and a whole-core run at ss_cold found R21. Each row is a failing case, with the fix that the plan or the circuit now carries and the run that covers it. Severity is serious where a binding row of the specification would be missed.
 
 Review of the plan
 ------------------
@@ -258,6 +258,11 @@ A review of the circuit with its corners closed and its summing core drawn found
      - minor
      - Not built yet: the input amplitude set per corner for 400 mVpp at the output.
      - Pending, key spur_swing.
+   * - R21
+     - An ADC switch closing while its OTA is in reset leaves part of its last sample in the OTA's next output.
+     - serious
+     - The datasheet requires closing at least 0.85 ns after CLK; the benches close there.
+     - Rows phasegen_amp_rise_last and tap_error.
 
 Review of the faster calibration sequence
 -----------------------------------------

@@ -19,10 +19,11 @@ rptr3 ptr3s ptr3 1k
 vptr4 ptr4s 0 pulse(0 {vdd} 20n 50p 50p 4.95n 25n)
 rptr4 ptr4s ptr4 1k
 
-* ADC sampling loads, 200 fF a side behind a 16 um kit switch (0.5 kOhm at ss_cold) that opens 50 ps after each period of its OTA
-vsampa sampas 0 pulse(0 {vdd} 0.3n 50p 50p 4.7n 10n)
+* ADC sampling loads, 200 fF a side behind a 16 um kit switch (0.5 kOhm at ss_cold) that closes 0.85 ns into each period
+* of its OTA, once AMP has risen (0.81 ns at ss_cold), and opens 50 ps after the period ends
+vsampa sampas 0 pulse(0 {vdd} 0.85n 50p 50p 4.15n 10n)
 rsampa sampas sampa 1k
-vsampb sampbs 0 pulse(0 {vdd} 5.3n 50p 50p 4.7n 10n)
+vsampb sampbs 0 pulse(0 {vdd} 5.85n 50p 50p 4.15n 10n)
 rsampb sampbs sampb 1k
 xsap outap sampa adcap vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 xsan outan sampa adcan vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1

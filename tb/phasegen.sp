@@ -124,6 +124,7 @@ let rd_hold_min = 1
 let first_hold_min = 1
 let output_adc_min = 1
 let output_hold_min = 1
+let amp_rise_max = 0
 
 * edges 1 to 5 end slot n-1 and start slot n, timed from the strobe that ends the period
 foreach n 1 2 3 4 5
@@ -189,6 +190,9 @@ foreach n 1 2 3 4 5
   let first_hold_min = min(first_hold_min, first_fall - th)
   let output_adc_min = min(output_adc_min, output_fall - tsource - 50p)
   let output_hold_min = min(output_hold_min, output_fall - th)
+
+  * starting OTA's AMP rise after CLK's rise at the pin: the ADC's switch closes no earlier
+  let amp_rise_max = max(amp_rise_max, r5 - tclk)
 end
 
 * strobe delay and supply current, running and in power-down
@@ -234,6 +238,8 @@ if failed = 0
   echo "fall_after_hold_ps = $&fall_after_hold_ps"
   echo "output_after_adc_ps = $&output_after_adc_ps"
   echo "output_after_hold_ps = $&output_after_hold_ps"
+  let amp_rise_ps = 1e12*amp_rise_max
+  echo "amp_rise_ps = $&amp_rise_ps"
   echo "strobe_ps = $&strobe_ps"
   echo "run_ua = $&run_ua"
   echo "off_ua = $&off_ua"

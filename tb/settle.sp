@@ -186,11 +186,12 @@ xwlclk lclk vss cparasitic c=5f
 xwppl ppl vss cparasitic c=5f
 xwstrobe strobe vss cparasitic c=20f
 
-* ADC sampling loads, 200 fF a side behind a 16 um kit switch that opens 50 ps after each period of its OTA
-vsampa sampaf 0 pulse(0 {vdd} 0.3n 50p 50p 4.7n 10n)
+* ADC sampling loads, 200 fF a side behind a 16 um kit switch that closes 0.85 ns into each period
+* of its OTA, once AMP has risen (0.81 ns at ss_cold), and opens 50 ps after the period ends
+vsampa sampaf 0 pulse(0 {vdd} 0.85n 50p 50p 4.15n 10n)
 bsampa sampas 0 v = time < {tfreeze} ? v(sampaf) : {vdd}
 rsampa sampas sampa 1k
-vsampb sampbf 0 pulse(0 {vdd} 5.3n 50p 50p 4.7n 10n)
+vsampb sampbf 0 pulse(0 {vdd} 5.85n 50p 50p 4.15n 10n)
 bsampb sampbs 0 v = time < {tfreeze} ? v(sampbf) : 0
 rsampb sampbs sampb 1k
 xsap outap sampa adcap vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1

@@ -85,11 +85,12 @@ xdut inp inn clk pp ptr0 ptr1 ptr2 ptr3 ptr4 en
 + cal sel comp lclk ppl biasok outap outan outbp outbn vdd vss core
 .include ../spice/core.sp
 
-* ADC sampling loads, 200 fF a side behind a 16 um kit switch that opens 50 ps after each period of its OTA
-vsampa sampaf 0 pulse(0 1 0.3n 50p 50p 4.7n 10n)
+* ADC sampling loads, 200 fF a side behind a 16 um kit switch that closes 0.85 ns into each period
+* of its OTA, once AMP has risen (0.81 ns at ss_cold), and opens 50 ps after the period ends
+vsampa sampaf 0 pulse(0 1 0.85n 50p 50p 4.15n 10n)
 bsampa sampas 0 v = v(sampaf)*v(vdd)
 rsampa sampas sampa 1k
-vsampb sampbf 0 pulse(0 1 5.3n 50p 50p 4.7n 10n)
+vsampb sampbf 0 pulse(0 1 5.85n 50p 50p 4.15n 10n)
 bsampb sampbs 0 v = v(sampbf)*v(vdd)
 rsampb sampbs sampb 1k
 xsap outap sampa adcap vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1

@@ -132,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | DONE | out | High once both OTAs are calibrated and the delay line has refilled |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-The link's ADC samples OUTA and OUTB on its own alternating switches. The benches load each output with 200 fF per side behind a 16 um kit switch, and the equalizer's settling assumes a switch of about 0.5 kOhm or less.
+The link's ADC samples OUTA and OUTB on its own alternating switches. The ADC's switch must close no earlier than 0.85 ns after the rising CLK edge that starts its OTA's period, once that OTA has left reset (AMP rises at most 0.81 ns after that edge, at ss_cold, in the phasegen run of the results table). A switch that closes earlier while holding its last sample leaves part of that sample in the OTA's next output. The benches load each output with 200 fF per side behind a 16 um kit switch that closes 0.85 ns after the period starts and opens 50 ps after it ends, and the equalizer's settling assumes a switch of about 0.5 kOhm or less.
 
 ## Repository
 

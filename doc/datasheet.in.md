@@ -25,7 +25,7 @@ to the link's ADC, with a 5-bit sign-magnitude code on each tap. It runs from on
 
 A period starts on the rising edge of CLK. In period n, slot n mod 5 acquires the follower output on the bit lines that its tap codes select, one unit of each other slot is read into the OTA that PP selects, and the other OTA resets with its outputs shorted. A sample taken in period m appears in y[m+1] to y[m+4] through taps 0 to 3, so the tap coefficients rotate with the slots and every stored charge is read once. OTA A's output is valid at the end of periods with PP high, OTA B's at the end of periods with PP low.
 
-After EN rises, the bias starts, BIASOK rises once every reference has settled, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM, so the delay line fills with zero input. After 12 cycles, once the summers' output common mode has settled, the logic searches OTA A's and then OTA B's trim code, MSB first. The comparator decides on a copy of the searched OTA's output sampled at the strobe, COMP is taken on the falling edge of the gated clock, and the next trial code reaches the trim array in the same low phase, inside that OTA's reset period. A decision therefore takes 2 cycles, and the last two bits take the majority of three strobes. Two results are skipped as SEL moves to OTA B, while that OTA's output common mode recovers from the comparator's joining. CAL falls after the second search and DONE rises 6 cycles later, once the delay line holds only samples taken after CAL, 61 to 64 cycles after BIASOK. The trims reset to mid-code (32) at every release. EN must stay low for at least 10 ns to restart the wake.
+After EN rises, the bias starts, BIASOK rises once every reference has settled, and the logic leaves reset through a two-flop synchronizer on the gated clock. CAL rises at once and the followers take VICM, so the delay line fills with zero input. After 12 cycles, once the summers' output common mode has settled, the logic searches OTA A's and then OTA B's trim code, MSB first. The comparator decides on a copy of the searched OTA's output sampled at the strobe, COMP is taken on the falling edge of the gated clock, and the next trial code reaches the trim array in the same low phase, inside that OTA's reset period. A decision therefore takes 2 cycles, and the last two bits take the majority of three strobes. Two results are skipped as SEL moves to OTA B, while that OTA's output common mode recovers from the comparator's joining. CAL falls after the second search and DONE rises 6 cycles later, once the delay line holds only samples taken after CAL, 61 to 64 cycles after BIASOK. The trims reset to mid-code (32) at every release. EN must stay low for at least 10 ns to restart the wake. The codes null the offsets at the temperature and supply of the wake, so restart the wake after either has moved to keep the fs/2 spur within the specification's limit.
 
 ## Gain
 
@@ -55,4 +55,4 @@ Each row of both configurations in signoff/ is listed below with its limit, the 
 
 ## Loads and interface
 
-The ADC samples each output pair on its own switches. The benches load each output with 200 fF per side behind a 16 um kit NMOS switch that opens 50 ps after the period ends, and the summer's settling assumes a switch of about 0.5 kOhm or less. A code is applied when a sample is acquired, so a code change reaches every tap of the output within 5 periods.
+The ADC samples each output pair on its own switches. The ADC's switch must close no earlier than 0.85 ns after the rising CLK edge that starts its OTA's period, once that OTA has left reset; the row phasegen_amp_rise_last under Figures gives AMP's latest rise after that edge, which comes at ss_cold. A switch that closes earlier while holding its last sample leaves part of that sample in the OTA's next output. The benches load each output with 200 fF per side behind a 16 um kit NMOS switch that closes 0.85 ns after the period starts and opens 50 ps after the period ends, and the summer's settling assumes a switch of about 0.5 kOhm or less. A code is applied when a sample is acquired, so a code change reaches every tap of the output within 5 periods.
