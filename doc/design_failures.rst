@@ -135,7 +135,7 @@ The benches closed the ADC's switch 0.3 ns after the CLK edge that starts its OT
 
 Calibration yield below 99.9 % (open)
 --------------------------------------
-`make yield` calibrates the fitted model over 10,000 fixed-seed draws at each corner, with the summer's output noise and the comparator's noise on every strobe and the majority of three for the last two decisions. The fs/2 spur after calibration meets -38 dBc on 99.85 % of draws at tt (median -50.1 dBc, worst -35.4), 99.98 % at ss_cold (worst -37.1) and 99.56 % at ff_hot (worst -35.5). Every draw ended inside the trim range. The misses come from decisions near the threshold, where the summer's own output noise of 0.64 to 0.87 mVrms, five times the comparator's, moves a decision by a step. The yield is below the plan's 99.9 % at tt and ff_hot, so the plan's fallback applies: a finer trim segment for the last decisions. It is not built, and signoff/pending lists it as trim_fine_segment.
+`make yield` calibrates the fitted model over 10,000 fixed-seed draws at each corner, with the summer's output noise and the comparator's noise on every strobe and the majority of three for the last two decisions. The fs/2 spur after calibration meets -38 dBc on 99.82 % of draws at tt (median -50.0 dBc, worst -36.3), 99.96 % at ss_cold (worst -37.2) and 99.60 % at ff_hot (worst -35.2), on the fits of the CI run of eb9dc58. Every draw ended inside the trim range. The misses come from decisions near the threshold, where the summer's own output noise of 0.63 to 0.86 mVrms, five times the comparator's, moves a decision by a step. The yield is below the plan's 99.9 % at tt and ff_hot, so the plan's fallback applies: a finer trim segment for the last decisions. It is not built, and signoff/pending lists it as trim_fine_segment.
 
 Model fault run one corner at a time
 ------------------------------------

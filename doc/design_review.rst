@@ -24,7 +24,7 @@ Review of the plan
      - The spur budget counted one LSB where a whole final step plus decision noise applies, -36.7 dBc at ff_hot.
      - serious
      - Trim span set at 1.08 V, DNL at most 0.2 LSB over codes 24 to 40, comparator noise at most 0.15 mV rms, majority of three strobes for the last two decisions.
-     - trim (span, LSB and DNL at every corner), comparator (noise), spur (final codes and trim step); `make yield`, the model's yield over 10,000 calibrations at each corner (99.85, 99.98 and 99.56 % at -38 dBc or better, row M1).
+     - trim (span, LSB and DNL at every corner), comparator (noise), spur (final codes and trim step); `make yield`, the model's yield over 10,000 calibrations at each corner (99.82, 99.96 and 99.60 % at -38 dBc or better on the fits of the CI run of eb9dc58, row M1).
    * - 3
      - Impulse pairs an odd number of periods apart are read by different OTAs, and half the offset difference stays in the weight.
      - serious
@@ -287,7 +287,7 @@ The plan's calibration was shortened so that the wake takes at most 450 ns at ev
      - The shared bus leaves OTA A about 0.35 ns after the strobe while the latch resolves at 1.7 ns at ss_cold, so the bus switch's charge reaches the comparator but not the ADC, and each OTA is nulled to its own injection.
      - serious
      - The comparator's NMOS sampling switches conduct only while CAL is high, their OTA is selected and STROBE is low, and open on STROBE's rise onto 152 fF MIM caps a side (270 to 310 fF with the pair's gates), with an equalizer between the pair's reset and tracking and neutralization and common-mode compensation caps (cells/comparator.sch). The switches open 35 to 93 ps after STROBE, still 23 to 82 ps after AMP falls, by which time the output has moved by 0.19 to 1.05 % of its step.
-     - tb/comparator.sp, driven by both summers with the phase generator and the bias cell, counts decisions against the sign of the output at the strobe (row comparator_decisions, none wrong at every corner) and prints the hold instant and tracking error; spur_cal on every sample, -48.9, -42.7 and -44.2 dBc worst at tt, ss_cold and ff_hot, where the direct comparator gave -33.4 dBc at ss_cold. Open: phasegen_hold_first (STROBE ahead of AMP's fall), and comparator_noise, which now counts the held pair's kT/C.
+     - tb/comparator.sp, driven by both summers with the phase generator and the bias cell, counts decisions against the sign of the output at the strobe (row comparator_decisions, none wrong at every corner) and prints the hold instant and tracking error; spur_cal on every sample, -48.7, -42.7 and -44.4 dBc worst at tt, ss_cold and ff_hot in the CI run of eb9dc58, where the direct comparator gave -33.4 dBc at ss_cold. Open: phasegen_hold_first (STROBE ahead of AMP's fall), and comparator_noise, which now counts the held pair's kT/C.
    * - 21
      - With COMP valid 1.7 ns after the strobe and the only LCLK edge inside the OTA's reset at 2.5 ns, COMP must pass a flop, the majority vote and the next-code logic in about 0.7 ns. A late COMP takes the previous strobe's result, and the zero-delay co-simulation cannot show it.
      - serious
@@ -302,7 +302,7 @@ The plan's calibration was shortened so that the wake takes at most 450 ns at ev
      - With Cr/Cs = 1/4 each exchange leaves 0.8 of the common-mode error, so 10 cycles leave a 100 mV error at 33 mV at the first decision, and a 1.2 % conversion to differential moves the MSB by 0.4 mV.
      - moderate
      - Cr/Cs = 1 (22 Cu sense and refresh capacitors a side, 10/20 um switches, cells/cmfb.sch and the redrawn core, sumcore SIGNOFF PASS) and a wait of 12 cycles. Joining the comparator steps an OTA's output common mode by 15 to 25 mV, so two results are skipped after SEL moves.
-     - spur prints each OTA's common mode at its first decision against its last (cm_error_mv): 0.74, 1.05 and 0.74 mV worst at tt, ss_cold and ff_hot. The sample at ss_cold misses the 1 mV by 0.05 mV, and no row holds the figure (pending, key calibration_cm_wait).
+     - spur prints each OTA's common mode at its first decision against its last (cm_error_mv): 0.83, 0.95 and 0.72 mV worst at tt, ss_cold and ff_hot in the CI run of eb9dc58, within 1 mV with 0.05 mV to spare at ss_cold, and no row holds the figure (pending, key calibration_cm_wait).
 
 Faults that the model finds in the plan
 ---------------------------------------
@@ -319,17 +319,17 @@ The model (model/baytap_model.py) is fitted at each corner from the model bench'
      - Fix
      - Covered by
    * - M1
-     - The spur budget of row 2 takes the final step and the comparator's noise, but every strobe also sees the summer's own output noise (755 uVrms at tt, 636 at ss_cold, 871 at ff_hot, with the kT/C of the read units and the reset node), five times the comparator's. Decisions near the threshold then end a step away, and the model's calibration meets -38 dBc on 99.85 % of draws at tt, 99.98 % at ss_cold and 99.56 % at ff_hot, against the plan's 99.9 %.
+     - The spur budget of row 2 takes the final step and the comparator's noise, but every strobe also sees the summer's own output noise (747 uVrms at tt, 629 at ss_cold, 863 at ff_hot in the fits of the CI run of eb9dc58, with the kT/C of the read units and the reset node), five times the comparator's. Decisions near the threshold then end a step away, and the model's calibration meets -38 dBc on 99.82 % of draws at tt, 99.96 % at ss_cold and 99.60 % at ff_hot, against the plan's 99.9 %.
      - serious
      - Not built yet: the plan's fallback, a finer trim segment for the last decisions (or more strobes in the majority).
      - `make yield`; pending, key trim_fine_segment.
    * - M2
      - The summer's DC loop gain from the loop bench (25.5 dB at tt, 31.5 dB at ss_cold, 15.0 dB at ff_hot) gives a charge-amplifier gain T/(1 + T) that puts the full-scale tap 2.1 %, 1.5 % and 4.8 % below the transistors' taps, so the loop bench's small-signal gain at the quiescent point does not give the tap gain that the plan's gain budget assumes.
      - moderate
-     - The model takes the summer's gain from the path run's held outputs instead, and agrees with the transistors within 0.35, 0.68 and 0.31 %FS. The loop gain row of the crossing review stays open.
+     - The model takes the summer's gain from the path run's held outputs instead, and agrees with the transistors within 0.27, 0.65 and 0.27 %FS in the CI run of eb9dc58. The loop gain row of the crossing review stays open.
      - model bench (row model_agreement); pending, key loop_gain_crossing.
    * - M3
-     - The model, whose comparator has one threshold for both OTAs, puts the worst spur of 10,000 draws at ss_cold at -37.1 dBc, while the transistors give -33.4 dBc on one of three samples. The miss therefore comes from a threshold that differs between the two OTAs' decisions, the case of R15, and not from the trim step or the noise.
+     - The model, whose comparator has one threshold for both OTAs, puts the worst spur of 10,000 draws at ss_cold at -37.2 dBc (fits of the CI run of eb9dc58), while the transistors give -33.4 dBc on one of three samples. The miss therefore comes from a threshold that differs between the two OTAs' decisions, the case of R15, and not from the trim step or the noise.
      - serious
      - The comparator decides on a copy of the output sampled at the strobe (item 20). spur_cal at ss_cold then reads -42.7 dBc at worst.
      - `make yield` against spur at ss_cold.
